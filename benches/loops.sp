@@ -1,0 +1,157 @@
+* loops: phase margin of the five feedback loops by double injection at their break points
+.include cells/fe_top.spice
+.param pd_start=0 rst_start=0 t_pd=1 t_rst=1 code=16 cal=0 idet=0
+.param vin_rgc=0 iin_rgc=0 vin_cm1=0 iin_cm1=0 vin_cm2=0 iin_cm2=0
+.param vin_dm1=0 iin_dm1=0 vin_dm2=0 iin_dm2=0
+.include benches/inc/pins.inc
+
+Vdd vdd 0 {vdd}
+Xdut vdd 0 in outp outn pd rst cal_rst cal_go cal_strobe code0 code1 code2 code3 code4 cmp
++ bo cgg s1sp s1spg s1sn s1sng s1cmo s1cmg s2sp s2spg s2sn s2sng s2cmo s2cmg fe_chain
+
+* sensor with a steady detector current, as at a point of a pulse
+Isens sens 0 dc {idet}
+Csens sens 0 100p
+Rsens sens in 50
+Cadcp outp 0 2p
+Cadcn outn 0 2p
+
+* break points: series voltage and shunt current injection at the gate side of each loop
+VZRGC cgg bo dc 0 ac {vin_rgc}
+IZRGC 0 cgg dc 0 ac {iin_rgc}
+VZCM1 s1cmg s1cmo dc 0 ac {vin_cm1}
+IZCM1 0 s1cmg dc 0 ac {iin_cm1}
+VZCM2 s2cmg s2cmo dc 0 ac {vin_cm2}
+IZCM2 0 s2cmg dc 0 ac {iin_cm2}
+VZP1 s1spg s1sp dc 0 ac {vin_dm1/2}
+VZN1 s1sng s1sn dc 0 ac {vin_dm1/2} 180
+IZP1 0 s1spg dc 0 ac {iin_dm1/2}
+IZN1 0 s1sng dc 0 ac {iin_dm1/2} 180
+VZP2 s2spg s2sp dc 0 ac {vin_dm2/2}
+VZN2 s2sng s2sn dc 0 ac {vin_dm2/2} 180
+IZP2 0 s2spg dc 0 ac {iin_dm2/2}
+IZN2 0 s2sng dc 0 ac {iin_dm2/2} 180
+VZNONE none 0 0
+
+.control
+.include benches/inc/sar.inc
+let calibrated = const.found_code
+let const.pm_rgc = 360
+let const.pm_cm1 = 360
+let const.pm_cm2 = 360
+let const.pm_dm1 = 360
+let const.pm_dm2 = 360
+
+foreach codev 0 31 $&calibrated
+  foreach loop rgc cm1 cm2 dm1 dm2
+    set currents = ( 0 )
+    set drvn = none
+    set gaten = none
+    set srcn = vznone
+    strcmp differs $loop rgc
+    if $differs = 0
+      set currents = ( 0 125u 200u )
+      set drvp = bo
+      set gatep = cgg
+      set srcp = vzrgc
+    end
+    strcmp differs $loop cm1
+    if $differs = 0
+      set drvp = s1cmo
+      set gatep = s1cmg
+      set srcp = vzcm1
+    end
+    strcmp differs $loop cm2
+    if $differs = 0
+      set drvp = s2cmo
+      set gatep = s2cmg
+      set srcp = vzcm2
+    end
+    strcmp differs $loop dm1
+    if $differs = 0
+      set drvp = s1sp
+      set drvn = s1sn
+      set gatep = s1spg
+      set gaten = s1sng
+      set srcp = vzp1
+      set srcn = vzn1
+    end
+    strcmp differs $loop dm2
+    if $differs = 0
+      set drvp = s2sp
+      set drvn = s2sn
+      set gatep = s2spg
+      set gaten = s2sng
+      set srcp = vzp2
+      set srcn = vzn2
+    end
+    foreach idv $currents
+      alterparam code = $codev
+      alterparam idet = $idv
+
+      * voltage injection
+      alterparam vin_$loop = 1
+      reset
+      ac dec 40 1k 10g
+      let tv = -(v($drvp) - v($drvn))/(v($gatep) - v($gaten))
+      set vplot = $curplot
+      alterparam vin_$loop = 0
+
+      * current injection
+      alterparam iin_$loop = 1
+      reset
+      ac dec 40 1k 10g
+      alterparam iin_$loop = 0
+      let ti = (i($srcp) - i($srcn))/(1 - i($srcp) + i($srcn))
+      let tv = {$vplot}.tv
+      let t = (tv*ti - 1)/(tv + ti + 2)
+      let mag = db(t)
+      let ph = 180/pi*cph(t)
+      meas ac f_cross when mag=0 fall=1
+      meas ac ph_cross find ph when mag=0 fall=1
+      let pm = 180 + ph_cross
+      let fc_mhz = f_cross/1e6
+      echo "loop $loop at code $codev and $idv A: crossover $&fc_mhz MHz, margin $&pm deg"
+      strcmp differs $loop rgc
+      if $differs = 0
+        if pm lt const.pm_rgc
+          let const.pm_rgc = pm
+        end
+      end
+      strcmp differs $loop cm1
+      if $differs = 0
+        if pm lt const.pm_cm1
+          let const.pm_cm1 = pm
+        end
+      end
+      strcmp differs $loop cm2
+      if $differs = 0
+        if pm lt const.pm_cm2
+          let const.pm_cm2 = pm
+        end
+      end
+      strcmp differs $loop dm1
+      if $differs = 0
+        if pm lt const.pm_dm1
+          let const.pm_dm1 = pm
+        end
+      end
+      strcmp differs $loop dm2
+      if $differs = 0
+        if pm lt const.pm_dm2
+          let const.pm_dm2 = pm
+        end
+      end
+      destroy $vplot
+      destroy $curplot
+    end
+  end
+end
+
+echo "pm_rgc_deg = $&const.pm_rgc"
+echo "pm_cm1_deg = $&const.pm_cm1"
+echo "pm_cm2_deg = $&const.pm_cm2"
+echo "pm_dm1_deg = $&const.pm_dm1"
+echo "pm_dm2_deg = $&const.pm_dm2"
+.endc
+.end

@@ -1,0 +1,32 @@
+* noise: equivalent noise current at the code the chip finds, from .noise and a small triangle
+.include cells/fe_top.spice
+.param pd_start=0 rst_start=0 t_pd=1 t_rst=1 code=16 cal=0 tri=0
+.include benches/inc/pins.inc
+
+Vdd vdd 0 {vdd}
+Xdut vdd 0 in outp outn pd rst cal_rst cal_go cal_strobe code0 code1 code2 code3 code4 cmp fe_top
+
+* sensor: noise input, and a triangle of 20 ns rise and 450 ns fall for the gain
+Isens sens 0 dc 0 ac 1 pwl(0 0 100n 0 120n {tri} 570n 0)
+Csens sens 0 100p
+Rsens sens in 50
+Cadcp outp 0 2p
+Cadcn outn 0 2p
+
+.control
+.include benches/inc/sar.inc
+set filetype=binary
+
+noise v(outp,outn) isens dec 25 1k 1g 1
+setplot noise1
+write noise_spectrum.raw frequency onoise_spectrum
+setplot noise2
+print all > noise_totals.txt
+
+alterparam tri = 25u
+reset
+tran 0.2n 1.2u
+write noise_triangle.raw v(outp) v(outn)
+echo "triangle_ua = 25"
+.endc
+.end

@@ -1,0 +1,93 @@
+* fe_stage1: first shaper stage, gain 1.2 with one RC integration
+
+.subckt fe_stage1 VDD VSS INP INN OUTP OUTN IB VCM1 RSTE RSTEB C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B SP SN SPG SNG CMO CMG
+
+* input and feedback network, inverting: INP feeds SN, whose feedback comes from OUTP
+* R_in1 3.0k, wide strips for matching
+XRINP INP SN VSS sky130_fd_pr__res_high_po w=1.41 l=11.801
+XRINN INN SP VSS sky130_fd_pr__res_high_po w=1.41 l=11.801
+* R_f1 3.6k, gain 1.2
+XRFP SN OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=14.4022
+XRFN SP OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=14.4022
+* C_f1 array, 1.05 cnom at code 15.5 gives R_f1 C_f1 = 21 ns
+XCFP OUTP SN C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac cnom=4.06p
+XCFN OUTN SP C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac cnom=4.06p
+
+* reset: outputs together and summing nodes together, C_f stays charged
+* PMOS-heavy because the nodes idle above mid-rail
+XMRON OUTP RSTE OUTN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMROP OUTP RSTEB OUTN VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMRSN SP RSTE SN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRSP SP RSTEB SN VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* bias, all mirrored from the IB diode (10 uA sunk by fe_bias)
+* unit devices carry 10 uA; L = 0.5 for mirror accuracy
+XMPIB IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPNB NBIASD IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNNB NBIASD NBIASD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the diode noise would reach the outputs in common mode, and through the unequal source
+* impedances of OUTPRE and REFPRE also differentially, so 25k with the mirror gate capacitance
+* filters it near 2.5 MHz; a larger RC would stretch the bias settling past the wake-up budget
+XRNF NBIASD NBIAS VSS sky130_fd_pr__res_high_po w=0.35 l=25.8635
+* cascode gates: a replica at the cascode current density sits on a resistor, whose drop is the
+* headroom left to the current source below (25k for the sinks, 30k for the top sources)
+XMPVN VBN IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNVN VBN VBN NREP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRVN NREP VSS VSS sky130_fd_pr__res_high_po w=0.69 l=51.8851
+XMNVP VBP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPVP VBP VBP PREP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRVP VDD PREP VSS sky130_fd_pr__res_high_po w=0.69 l=62.4851
+
+* input pair, 960/0.15 in weak inversion, 440 uA each for a gm of 10.2 mS
+XMINP FOLDN SPG TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 m=48 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMINN FOLDP SNG TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 m=48 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* tail, 80 x unit, 885 uA at the tail drain voltage
+XMTAIL TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* top sources, 56 x unit, about 460 uA of the 640 uA needed at 0.2 V drain-source
+XMTOPP FOLDP IB VDD VDD sky130_fd_pr__pfet_01v8 w=56 l=0.5 m=8 ad=16.24 as=16.24 pd=112.58 ps=112.58
+XMTOPN FOLDN IB VDD VDD sky130_fd_pr__pfet_01v8 w=56 l=0.5 m=8 ad=16.24 as=16.24 pd=112.58 ps=112.58
+* CMFB-controlled top sources, 12.4 x the CMFB diode, about 180 uA at balance
+XMTOPCP FOLDP CMG VDD VDD sky130_fd_pr__pfet_01v8 w=99 l=0.5 ad=28.71 as=28.71 pd=198.58 ps=198.58
+XMTOPCN FOLDN CMG VDD VDD sky130_fd_pr__pfet_01v8 w=99 l=0.5 ad=28.71 as=28.71 pd=198.58 ps=198.58
+* PMOS cascodes, about 205 uA; short L keeps the folding pole high
+XMPCP OUTP VBP FOLDP VDD sky130_fd_pr__pfet_01v8 w=72 l=0.15 ad=20.88 as=20.88 pd=144.58 ps=144.58
+XMPCN OUTN VBP FOLDN VDD sky130_fd_pr__pfet_01v8 w=72 l=0.15 ad=20.88 as=20.88 pd=144.58 ps=144.58
+* NMOS cascodes and sinks, 24 x unit, 245 uA each, of which 40 to 60 uA come through R_in1 and R_f1
+XMNCP OUTP VBN SINKP VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMNCN OUTN VBN SINKN VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMSINKP SINKP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58
+XMSINKN SINKN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58
+
+* common-mode feedback: resistive sense, NMOS pair against VCM1, the reference side diode sets part of the top current
+* 40k each, a small load next to R_f1 + R_in1
+XRCMP OUTP CMSENSE VSS sky130_fd_pr__res_high_po w=0.35 l=41.9712
+XRCMN OUTN CMSENSE VSS sky130_fd_pr__res_high_po w=0.35 l=41.9712
+* 20 uA per side, short and wide for gain
+XMCMS CMA CMSENSE CMTAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMCMR CMO VCM1 CMTAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMCMT CMTAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMCMLA CMA CMA VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* reference side diode, drives CMO
+XMCMLB CMO CMO VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* estimated wire loads until the block is drawn
+Cw_OUTP OUTP VSS 20f
+Cw_OUTN OUTN VSS 20f
+Cw_SP SP VSS 10f
+Cw_SN SN VSS 10f
+Cw_SPG SPG VSS 5f
+Cw_SNG SNG VSS 5f
+Cw_FOLDP FOLDP VSS 10f
+Cw_FOLDN FOLDN VSS 10f
+Cw_TAIL TAIL VSS 5f
+Cw_SINKP SINKP VSS 5f
+Cw_SINKN SINKN VSS 5f
+Cw_CMO CMO VSS 5f
+Cw_CMG CMG VSS 10f
+Cw_CMSENSE CMSENSE VSS 5f
+Cw_VBN VBN VSS 10f
+Cw_VBP VBP VSS 10f
+Cw_NBIAS NBIAS VSS 10f
+Cw_IB IB VSS 10f
+.ends fe_stage1
