@@ -7,7 +7,7 @@ PYTHON ?= python3
 
 SEQ_SOURCES := rtl/fe_seq.sv rtl/fe_seq_cosim.sv
 
-.PHONY: all seq seq-smoke test clean
+.PHONY: all seq seq-smoke test typical check clean
 
 all: seq
 
@@ -23,8 +23,19 @@ $(BUILD):
 seq-smoke: seq
 	$(NGSPICE) -b benches/seq_smoke.sp
 
-test:
+test: seq
 	$(PYTHON) -m pytest -q tests
+
+# every bench of the chain once at the typical corner, with its figures
+BENCHES := pulse linearity noise wake supply powerdown offset loops refstart
+typical: seq
+	for bench in $(BENCHES); do signoff sim signoff/frontend.toml $$bench --corner tt || exit 1; done
+
+# what CI runs: the tests, then the whole sign-off
+check: test
+	signoff run signoff/frontend.toml
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
 
 clean:
 	rm -rf $(BUILD)

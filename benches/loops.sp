@@ -36,11 +36,6 @@ VZNONE none 0 0
 .control
 .include benches/inc/sar.inc
 let calibrated = const.found_code
-let const.pm_rgc = 360
-let const.pm_cm1 = 360
-let const.pm_cm2 = 360
-let const.pm_dm1 = 360
-let const.pm_dm2 = 360
 
 foreach codev 0 31 $&calibrated
   foreach loop rgc cm1 cm2 dm1 dm2
@@ -50,25 +45,29 @@ foreach codev 0 31 $&calibrated
     set srcn = vznone
     strcmp differs $loop rgc
     if $differs = 0
-      set currents = ( 0 125u 200u )
+      set figname = pm_rgc_deg
+      set currents = ( 0 125u 250u )
       set drvp = bo
       set gatep = cgg
       set srcp = vzrgc
     end
     strcmp differs $loop cm1
     if $differs = 0
+      set figname = pm_cm1_deg
       set drvp = s1cmo
       set gatep = s1cmg
       set srcp = vzcm1
     end
     strcmp differs $loop cm2
     if $differs = 0
+      set figname = pm_cm2_deg
       set drvp = s2cmo
       set gatep = s2cmg
       set srcp = vzcm2
     end
     strcmp differs $loop dm1
     if $differs = 0
+      set figname = pm_dm1_deg
       set drvp = s1sp
       set drvn = s1sn
       set gatep = s1spg
@@ -78,6 +77,7 @@ foreach codev 0 31 $&calibrated
     end
     strcmp differs $loop dm2
     if $differs = 0
+      set figname = pm_dm2_deg
       set drvp = s2sp
       set drvn = s2sn
       set gatep = s2spg
@@ -112,46 +112,12 @@ foreach codev 0 31 $&calibrated
       let pm = 180 + ph_cross
       let fc_mhz = f_cross/1e6
       echo "loop $loop at code $codev and $idv A: crossover $&fc_mhz MHz, margin $&pm deg"
-      strcmp differs $loop rgc
-      if $differs = 0
-        if pm lt const.pm_rgc
-          let const.pm_rgc = pm
-        end
-      end
-      strcmp differs $loop cm1
-      if $differs = 0
-        if pm lt const.pm_cm1
-          let const.pm_cm1 = pm
-        end
-      end
-      strcmp differs $loop cm2
-      if $differs = 0
-        if pm lt const.pm_cm2
-          let const.pm_cm2 = pm
-        end
-      end
-      strcmp differs $loop dm1
-      if $differs = 0
-        if pm lt const.pm_dm1
-          let const.pm_dm1 = pm
-        end
-      end
-      strcmp differs $loop dm2
-      if $differs = 0
-        if pm lt const.pm_dm2
-          let const.pm_dm2 = pm
-        end
-      end
+      echo "$figname = $&pm"
       destroy $vplot
       destroy $curplot
     end
   end
 end
 
-echo "pm_rgc_deg = $&const.pm_rgc"
-echo "pm_cm1_deg = $&const.pm_cm1"
-echo "pm_cm2_deg = $&const.pm_cm2"
-echo "pm_dm1_deg = $&const.pm_dm1"
-echo "pm_dm2_deg = $&const.pm_dm2"
 .endc
 .end

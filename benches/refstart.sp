@@ -2,6 +2,11 @@
 .include cells/fe_inbuf.spice
 .param t_pd=100n
 
+* Gear integration is used because the zero-volt ammeter splits the capacitance on ib_s1 in two.
+* Under trapezoidal integration the share of capacitor current between the halves is an undamped
+* mode that alternates sign every time step, so single samples of i(Vms1) are off by up to 0.8 uA.
+.options method=gear
+
 * from power-down at first; at 30 us the supply is cut, then ramped up over 10 us with PD low
 Vdd vdd 0 pwl(0 {vdd} 30u {vdd} 30.01u 0 31u 0 41u {vdd})
 VPDS pd_s 0 pwl(0 {vdd} {t_pd} {vdd} {t_pd+1n} 0)

@@ -20,7 +20,8 @@ module fe_seq (
   // Wake-up timing in clock cycles after PD falls
   localparam int RST_RELEASE = 40;
   localparam int READY_AT = 55;
-  localparam int COUNT_WIDTH = $clog2(READY_AT + 1);
+  localparam int LAST_CYCLE = (READY_AT > RST_RELEASE) ? READY_AT : RST_RELEASE;
+  localparam int COUNT_WIDTH = $clog2(LAST_CYCLE + 1);
 
   localparam logic [1:0] PHASE_DISCHARGE = 2'd0;
   localparam logic [1:0] PHASE_CHARGE = 2'd1;
@@ -46,7 +47,7 @@ module fe_seq (
   // Cycle counter
   // The counter holds 1 in reset because cycles 0 and 1 are spent in the synchroniser. The first edge with the
   // release synchronised then starts cycle 2.
-  assign cycle_next = (cycle == COUNT_WIDTH'(READY_AT)) ? cycle : cycle + 1'b1;
+  assign cycle_next = (cycle == COUNT_WIDTH'(LAST_CYCLE)) ? cycle : cycle + 1'b1;
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin

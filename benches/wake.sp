@@ -1,0 +1,35 @@
+* wake: power-down release to a settled output baseline, with the sequencer acting
+.include cells/fe_top.spice
+.param t_pd=20n
+.include benches/inc/seq.inc
+
+Vdd vdd 0 {vdd}
+Xdut vdd 0 in outp outn pd rst cal_rst cal_go cal_strobe code0 code1 code2 code3 code4 cmp fe_top
+
+Isens sens 0 0
+Csens sens 0 100p
+Rsens sens in 50
+Cadcp outp 0 2p
+Cadcn outn 0 2p
+
+.control
+tran 0.2n 3u
+let vdiff = v(outp) - v(outn)
+meas tran v_final avg vdiff from=2.8u to=3u
+meas tran rst_off when v(rst)=0.9 fall=1
+meas tran ready_at when v(ready)=0.9 rise=1
+meas tran v_ready find vdiff at=ready_at
+* the baseline counts from RST release, because reset holds OUTP and OUTN together until then
+let outside = (abs(vdiff - v_final) gt 2m) * (time gt rst_off)
+let t_settled = vecmax(outside*time)
+if t_settled lt rst_off
+  let t_settled = rst_off
+end
+let t_wake_ns = (t_settled - 20n)*1e9
+let baseline_at_ready_mv = abs(v_ready - v_final)*1000
+let ready_ns = (ready_at - 20n)*1e9
+echo "ready_ns = $&ready_ns"
+echo "t_wake_ns = $&t_wake_ns"
+echo "baseline_at_ready_mv = $&baseline_at_ready_mv"
+.endc
+.end
