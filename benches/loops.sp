@@ -107,9 +107,15 @@ foreach codev 0 31 $&calibrated
       let t = (tv*ti - 1)/(tv + ti + 2)
       let mag = db(t)
       let ph = 180/pi*cph(t)
+      * a loop whose gain never reaches 1 has no margin to show, and is reported as 0 degrees
+      let f_cross = -1
+      let ph_cross = -180
       meas ac f_cross when mag=0 fall=1
       meas ac ph_cross find ph when mag=0 fall=1
       let pm = 180 + ph_cross
+      if f_cross lt 0
+        let pm = 0
+      end
       let fc_mhz = f_cross/1e6
       echo "loop $loop at code $codev and $idv A: crossover $&fc_mhz MHz, margin $&pm deg"
       echo "$figname = $&pm"

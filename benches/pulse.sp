@@ -1,6 +1,6 @@
 * pulse: peaking time for a 2 ns charge, after a wake-up with the sequencer acting
 .include cells/fe_top.spice
-.param t_pd=20n t_charge=1.5u
+.param t_pd=20n t_charge=2u
 .include benches/inc/seq.inc
 
 Vdd vdd 0 {vdd}
@@ -15,10 +15,10 @@ Cadcn outn 0 2p
 
 .control
 set filetype=binary
-tran 0.1n 1.8u
+tran 0.1n 2.3u
 meas tran ready_at when v(ready)=0.9 rise=1
 let code_found = (v(code4)*16 + v(code3)*8 + v(code2)*4 + v(code1)*2 + v(code0))/v(vdd)
-meas tran code_at_ready find code_found at=1.45u
+meas tran code_at_ready find code_found at=1.95u
 let code = floor(code_at_ready + 0.5)
 echo "code = $&code"
 write pulse.raw v(outp) v(outn) v(ready) v(in) v(xdut.xchain.outpre)

@@ -47,7 +47,7 @@ acmp_out [cmp_latch_d] [cmp_a] seq_out_bridge
 
 .control
 set num_threads=1
-tran 0.1n 2u
+tran 0.1n 2.5u
 
 * Start every figure at -1 so that a failed measure is caught instead of leaving a stale value
 let pd_fall_time = -1
@@ -57,7 +57,7 @@ let code_final = -1
 meas tran pd_fall_time when v(pd_a)=0.9 fall=1
 meas tran rst_fall_time when v(rst)=0.9 fall=1
 meas tran ready_rise_time when v(ready)=0.9 rise=1
-meas tran code_final find v(code_value) at=1.95u
+meas tran code_final find v(code_value) at=2.4u
 if pd_fall_time < 0 or rst_fall_time < 0 or ready_rise_time < 0 or code_final < 0
   echo "seq_smoke: a measure failed, is build/fe_seq_cosim.vvp built?"
   quit 1

@@ -13,9 +13,9 @@ Cadcp outp 0 2p
 Cadcn outn 0 2p
 
 .control
-tran 0.2n 3u
+tran 0.2n 3.5u
 let vdiff = v(outp) - v(outn)
-meas tran v_final avg vdiff from=2.8u to=3u
+meas tran v_final avg vdiff from=3.3u to=3.5u
 meas tran rst_off when v(rst)=0.9 fall=1
 meas tran ready_at when v(ready)=0.9 rise=1
 meas tran v_ready find vdiff at=ready_at

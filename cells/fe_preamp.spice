@@ -49,8 +49,8 @@ XMCGR REFPRE CGG INR INR sky130_fd_pr__nfet_01v8 w=10 l=0.3 m=12 ad=2.9 as=2.9 p
 XMNSR INR NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPSR REFPRE PG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=14 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRTR VDD REFPRE VSS sky130_fd_pr__res_high_po w=1.41 l=32.5
-* 50 pF with 2.45 kOhm is a 120 ns pole: REFPRE noise falls well below the shaper's band,
-* and REFPRE still settles long before reset is released
+* 25 pF with 2.45 kOhm is a 60 ns pole, so REFPRE noise falls off below the shaper's band
+* and REFPRE settles long before reset is released
 XCR1 REFPRE VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=20
 
 * power-down clamps

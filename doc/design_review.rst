@@ -77,7 +77,7 @@ carries and the bench or test that covers it.
      - READY with an unsettled baseline, which no row saw
      - Reset shorts stage 1's two outputs together and its two summing nodes together instead, and does the
        same in stage 2, with the coupling nodes shorted to each other. The DC load on OUTPRE and REFPRE is the
-       same in reset and in operation. The REFPRE filter pole is about 120 ns. A row of our own holds the
+       same in reset and in operation. The REFPRE filter pole is about 60 ns. A row of our own holds the
        baseline at READY to 2 mV of its final value.
      - wake bench, row ready_baseline
    * - D2
@@ -91,8 +91,7 @@ carries and the bench or test that covers it.
      - The RGC loop gain near crossover grows with the common-gate device's current, so a margin measured at
        idle says little about the pulse peak.
      - RGC margin unchecked over the signal range
-     - The loops bench breaks the RGC loop with a steady detector current of 0, 125 and 200 uA at every code.
-       200 uA of steady current moves OUTPRE as far as the peak of a 250 uA triangle does, because the
-       preamplifier pole holds the peak to about 0.8 of the steady value. A steady 250 uA would push the
-       common-gate device out of saturation, which no pulse in the specified range does.
+     - The loops bench breaks the RGC loop with a steady detector current of 0, 125 and 250 uA at every
+       code and reports the smallest margin. A steady current moves OUTPRE further than a triangle of the
+       same peak, so this is the harder case.
      - loops bench, row pm_rgc

@@ -16,9 +16,9 @@ from femeas import measure
 from femeas.raw import read_vectors
 
 # times and amplitudes as the decks set them
-CHARGE_MIDDLE = 1.5e-6
-ZERO_RECORD = 1.5e-6
-TRIANGLE_STARTS = [2.7e-6 + 1.2e-6 * k for k in range(7)]
+CHARGE_MIDDLE = 2.0e-6
+ZERO_RECORD = 2.1e-6
+TRIANGLE_STARTS = [3.3e-6 + 1.2e-6 * k for k in range(7)]
 TRIANGLE_PEAKS = [2.5e-6, 25e-6, 50e-6, 100e-6, 150e-6, 200e-6, 250e-6]
 RECORD_LENGTH = 1.1e-6
 NOISE_TRIANGLE_START = 100e-9

@@ -1,8 +1,8 @@
 `timescale 1ns / 1ps
 
 // Wake-up sequencer of the front end. PD or rst_n puts it in its reset state at once, and the release is
-// synchronised by two flip-flops, so the sequence starts two cycles after PD falls. A 5-bit SAR, MSB first and
-// three cycles a bit, then finds the trim code against the replica RC in fe_tune (discharge, one-period charge,
+// synchronised by two flip-flops. From cycle 10 a 5-bit SAR, MSB first and
+// three cycles a bit, finds the trim code against the replica RC in fe_tune (discharge, one-period charge,
 // strobe). RST is held until the bias has settled, and READY rises once the baseline has settled.
 module fe_seq (
     input  logic       clk,
@@ -18,8 +18,11 @@ module fe_seq (
 );
 
   // Wake-up timing in clock cycles after PD falls
+  // The SAR waits for the tuner's threshold divider, which settles within about 100 ns of release, and
+  // READY waits for the slowest baseline, about 1.65 us at ss, 1.62 V and -40 C.
+  localparam int SAR_START = 10;
   localparam int RST_RELEASE = 40;
-  localparam int READY_AT = 55;
+  localparam int READY_AT = 90;
   localparam int LAST_CYCLE = (READY_AT > RST_RELEASE) ? READY_AT : RST_RELEASE;
   localparam int COUNT_WIDTH = $clog2(LAST_CYCLE + 1);
 
@@ -75,7 +78,7 @@ module fe_seq (
     end else if (release_sync[1]) begin
       case (phase)
         PHASE_IDLE: begin
-          if (trial != 5'b00000) begin
+          if (trial != 5'b00000 && cycle_next >= COUNT_WIDTH'(SAR_START)) begin
             phase   <= PHASE_DISCHARGE;
             CAL_RST <= 1'b1;
           end

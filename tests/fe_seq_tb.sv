@@ -65,10 +65,10 @@ module fe_seq_tb;
     logic expect_rst, expect_go, expect_strobe;
 
     target = code_target;
-    for (cycle = 0; cycle <= 60; cycle++) begin
+    for (cycle = 0; cycle <= 95; cycle++) begin
       @(posedge clk);
       #1;
-      offset = cycle - 2;
+      offset = cycle - 10;
       expect_rst = (offset >= 0 && offset < 15 && offset % 3 == 0);
       expect_go = (offset >= 0 && offset < 15 && offset % 3 == 1);
       expect_strobe = (offset >= 0 && offset < 15 && offset % 3 == 2);
@@ -76,10 +76,10 @@ module fe_seq_tb;
         fail($sformatf("target %0d cycle %0d: CAL_RST %b CAL_GO %b CAL_STROBE %b", code_target, cycle, CAL_RST,
                        CAL_GO, CAL_STROBE));
       if (RST !== (cycle < 40)) fail($sformatf("cycle %0d: RST %b", cycle, RST));
-      if (READY !== (cycle >= 55)) fail($sformatf("cycle %0d: READY %b", cycle, READY));
-      if (cycle == 2 && CODE !== 5'b10000) fail($sformatf("cycle 2: first trial code %b", CODE));
-      if (cycle == 17) found = CODE;
-      if (cycle > 17 && CODE !== found) fail($sformatf("cycle %0d: code moved after the SAR", cycle));
+      if (READY !== (cycle >= 90)) fail($sformatf("cycle %0d: READY %b", cycle, READY));
+      if (cycle == 10 && CODE !== 5'b10000) fail($sformatf("cycle 10: first trial code %b", CODE));
+      if (cycle == 25) found = CODE;
+      if (cycle > 25 && CODE !== found) fail($sformatf("cycle %0d: code moved after the SAR", cycle));
     end
     if (found !== code_target[4:0])
       fail($sformatf("SAR found %0d for target %0d", found, code_target));

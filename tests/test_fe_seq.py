@@ -48,7 +48,7 @@ def test_smoke_bench_in_ngspice(tmp_path):
     cycles = {name: float(value) for name, value in re.findall(r"^(\w+_cycles) = (\S+)", log, re.M)}
     # PD falls 2 ns before edge 0, and the outputs follow the edge by about 1 ns of bridges and model delay
     assert 40.0 < cycles["rst_fall_cycles"] < 40.3, log
-    assert 55.0 < cycles["ready_rise_cycles"] < 55.3, log
+    assert 90.0 < cycles["ready_rise_cycles"] < 90.3, log
 
 
 def test_yosys_reads_it(tmp_path):

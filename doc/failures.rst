@@ -1,0 +1,71 @@
+Design failures
+===============
+
+Each note gives what went wrong, why, and what the design does now. Figures come from schematic
+simulations at the corner named.
+
+Booster headroom at the slow corner
+  With the common-gate device's body at VSS, the booster output had to sit at IN plus a body-affected
+  VGS, about 1.8 V at ss, 1.62 V and -40 C, which is above the supply. The common-gate devices of the
+  input and the replica now have their bodies tied to their sources (an isolated p-well in the layout),
+  and the booster is wide enough to stay near weak inversion. The booster load then keeps 70 mV of
+  margin at that corner.
+
+Preamplifier bias noise
+  The first full noise run at tt gave 236 nA rms, most of it the reference's noise multiplied by the 12
+  to 50 times mirrors of the preamplifier. The replica cannot cancel it, because REFPRE has a slower pole
+  than OUTPRE. Both gate lines of the preamplifier now pass through an RC low-pass, which brought the
+  ENI to 102 nA. Raising the sinks' overdrive to 0.38 V to lower their gm brought it to 99.9 nA.
+
+Gate-line filter too slow to wake up
+  A 9 pF filter capacitor on the PMOS gate line, slewed by the 10 uA bias diode, kept the preamplifier's
+  sources off for over 1 us after power-down release. The supply bench read 2.5 mA instead of 3.1 mA and
+  a short charge gave no output. The filter capacitors are now 1 pF, and reset bypasses the filter
+  resistors, so the lines settle in under 400 ns. Note that the wake bench passed with the dead
+  preamplifier, because a dead chain has a flat baseline.
+
+Parameters inside the trim-array subcircuit
+  A .param line inside fe_capdac worked on its own but failed under the sign-off's compatibility mode
+  (hsa), where every array read its unit size as undefined. The sizes are now written as expressions of
+  the subcircuit parameter on each device line.
+
+Input logic leakage in power-down
+  PMOS devices of 0.15 um length leak about 50 nA/um at ff and 85 C, which would have put the input
+  inverters alone over the 1 uA power-down limit. Every device of fe_inbuf is 0.35 um long, as is the
+  logic of fe_tune. The whole macro draws 13.5 nA in power-down at ff, 1.98 V, 85 C.
+
+Reference start-up latch
+  An injector from the PMOS diode into the NMOS diode of the beta multiplier locked the core at 48 nA at
+  ss, 1.62 V and -40 C, because the two diodes in series need more than the supply there. The injector now
+  pulls the PMOS diode to VSS.
+
+Comparator latch hysteresis
+  A NAND latch straight on the StrongARM outputs loaded the two sides unequally and gave 12 mV of
+  hysteresis. An inverter on each output now drives a NOR latch.
+
+Tuner charge switch in power-down
+  CAL_RST held high in power-down leaked about 1.6 uA through the charge switch at ff. A PDBI-gated NMOS
+  now sits in series with the discharge switch.
+
+Starved cascodes in the shaper OTAs
+  With the common-mode feedback on the NMOS sinks, the cascode current was the difference of two large
+  mirrored currents, and mirror errors of -14% and +9% left 6 uA. The sinks are now fixed and the
+  common-mode feedback controls part of the top current.
+
+Bias-filter settling in the shaper stages
+  A 50 kOhm and 4 pF filter on the stage bias line stretched bias settling past the wake-up budget. It is
+  now 25 kOhm with the mirror gate capacitance alone.
+
+False tail of the reference current
+  The refstart bench first reported a reference that took 17 us to settle. The devices had settled in
+  under 300 ns. Trapezoidal integration let the capacitor current on the node split by the bench's
+  ammeter flip sign every step, damped only by the kit's body resistors. The bench now integrates with
+  Gear's method.
+
+Sequencer reset in the Icarus testbench
+  Icarus did not see rst_n and PD given in their declaration as a negative edge, so the outputs stayed
+  unknown until the first clock. The testbench drives both from x at 1 ns.
+
+Loop-bench string tests
+  ngspice's control language compares no strings with eq or =, and reads < in a let or if as a
+  redirection. The benches use strcmp and the lt and gt operators.
