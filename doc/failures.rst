@@ -69,3 +69,19 @@ Sequencer reset in the Icarus testbench
 Loop-bench string tests
   ngspice's control language compares no strings with eq or =, and reads < in a let or if as a
   redirection. The benches use strcmp and the lt and gt operators.
+
+Baseline still moving at READY
+  With READY at cycle 55 (1.1 us), the first whole sign-off run read a baseline 3.4 mV from its final
+  value at tt and 9.7 mV at fast, against the 2 mV of our own row. The preamplifier's gate lines and the
+  100 pF at IN take longer than the plan assumed. READY now rises at cycle 90 (1.8 us), after the slowest
+  baseline (1.65 us at slow), and the wake bench reads 0.005 mV at fast.
+
+Calibration during bias settling
+  The SAR started at cycle 2, while the tuner's threshold divider was still settling. It now starts at
+  cycle 10. At fast the sequencer still lands on code 31, where the noise and loops benches, which run the
+  same tuner steps on a settled chain, find code 24. That difference is not explained yet.
+
+Common-gate headroom at the slow corner (open)
+  At ss, 1.62 V and -40 C, IN idles at 0.72 V and OUTPRE swings 0.56 V down from 1.24 V, so the
+  common-gate device leaves saturation near the top of the range. The linearity bench reads 4.43% INL at
+  slow, and the loops bench finds no crossover with a steady 250 uA there. No fix has been tried yet.
