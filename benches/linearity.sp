@@ -23,7 +23,7 @@ Cadcn outn 0 2p
 
 .control
 set filetype=binary
-tran 0.2n 11.7u
+tran 0.1n 11.7u
 let code_found = (v(code4)*16 + v(code3)*8 + v(code2)*4 + v(code1)*2 + v(code0))/v(vdd)
 meas tran code_at_ready find code_found at=1.95u
 let code = floor(code_at_ready + 0.5)

@@ -15,7 +15,7 @@ Cadcn outn 0 2p
 
 .control
 set filetype=binary
-tran 0.1n 2.3u
+tran 0.05n 2.3u
 meas tran ready_at when v(ready)=0.9 rise=1
 let code_found = (v(code4)*16 + v(code3)*8 + v(code2)*4 + v(code1)*2 + v(code0))/v(vdd)
 meas tran code_at_ready find code_found at=1.95u

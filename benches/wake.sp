@@ -13,7 +13,7 @@ Cadcp outp 0 2p
 Cadcn outn 0 2p
 
 .control
-tran 0.2n 3.5u
+tran 0.1n 3.5u
 let vdiff = v(outp) - v(outn)
 meas tran v_final avg vdiff from=3.3u to=3.5u
 meas tran rst_off when v(rst)=0.9 fall=1
@@ -29,6 +29,12 @@ let t_wake_ns = (t_settled - 20n)*1e9
 let baseline_at_ready_mv = abs(v_ready - v_final)*1000
 let ready_ns = (ready_at - 20n)*1e9
 echo "ready_ns = $&ready_ns"
+
+* a dead preamplifier also gives a flat baseline, so its idle level is held too
+meas tran outpre_end avg v(xdut.xchain.outpre) from=3.3u to=3.5u
+meas tran vdd_end avg v(vdd) from=3.3u to=3.5u
+let outpre_below_vdd_v = vdd_end - outpre_end
+echo "outpre_below_vdd_v = $&outpre_below_vdd_v"
 echo "t_wake_ns = $&t_wake_ns"
 echo "baseline_at_ready_mv = $&baseline_at_ready_mv"
 .endc

@@ -79,9 +79,16 @@ Baseline still moving at READY
 Calibration during bias settling
   The SAR started at cycle 2, while the tuner's threshold divider was still settling. It now starts at
   cycle 10. At fast the sequencer still lands on code 31, where the noise and loops benches, which run the
-  same tuner steps on a settled chain, find code 24. That difference is not explained yet.
+  same tuner steps on a settled chain, find code 24. The difference came from the time step of the trim search, see below.
 
 Common-gate headroom at the slow corner (open)
   At ss, 1.62 V and -40 C, IN idles at 0.72 V and OUTPRE swings 0.56 V down from 1.24 V, so the
   common-gate device leaves saturation near the top of the range. The linearity bench reads 4.43% INL at
   slow, and the loops bench finds no crossover with a steady 250 uA there. No fix has been tried yet.
+
+Comparator decisions that depend on the time step
+  The noise and loops benches found code 24 at fast, where the sequencer found 31. The tuner's replica sat
+  36 mV above the threshold at code 28, yet the StrongARM resolved low when ngspice was allowed 0.2 ns
+  steps. With 0.1 ns steps the same search gave 30 and with 0.05 ns it gave 31. The benches that run a
+  calibration now limit the step to 0.05 ns (the trim search and the pulse bench) or 0.1 ns (wake and
+  linearity), and the noise bench reads 119.6 nA at fast on code 31.

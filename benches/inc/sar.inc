@@ -7,7 +7,7 @@ foreach bit 16 8 4 2 1
   alterparam cal = 1
   alterparam pd_start = 0
   reset
-  tran 0.2n 75n
+  tran 0.05n 75n
   meas tran cmp_level find v(cmp) at=72n
   meas tran vdd_level find v(vdd) at=72n
   if cmp_level gt vdd_level/2

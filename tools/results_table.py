@@ -1,0 +1,66 @@
+"""Markdown table of the sign-off figures by corner, for the README.
+
+Usage: python3 tools/results_table.py build/signoff/frontend/spec/values.csv
+"""
+
+import collections
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ["tt", "slow", "fast"]
+
+
+def load_rows(root: Path) -> list[dict]:
+    rows = []
+    for name in ["signoff/frontend.limits.toml", "signoff/frontend.toml"]:
+        rows += tomllib.loads((root / name).read_text()).get("spec", [])
+    return rows
+
+
+def worst(row: dict, values: list[float]) -> str:
+    if "samples" in row:
+        return f"{sum(values) / len(values):.4g} (mean of {row['samples']} samples)"
+    if "max" in row and "min" not in row:
+        return f"{max(values):.4g}"
+    if "min" in row and "max" not in row:
+        return f"{min(values):.4g}"
+    return f"{values[0]:.4g}"
+
+
+def main(values_path: str) -> None:
+    root = Path(__file__).resolve().parents[1]
+    values = collections.defaultdict(lambda: collections.defaultdict(list))
+    with open(values_path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            corner = record["where"].split(",")[0].split("_sample")[0].strip()
+            values[record["row"]][corner].append(float(record["value"]))
+    pending = (root / "signoff/pending").read_text()
+
+    print("| Row | Limit | tt | slow | fast | Status |")
+    print("|---|---|---|---|---|---|")
+    for row in load_rows(root):
+        name = row["name"]
+        bounds = []
+        if "min" in row:
+            bounds.append(f"at least {row['min']:g}")
+        if "max" in row:
+            bounds.append(f"at most {row['max']:g}")
+        limit = " and ".join(bounds) + (f" {row['unit']}" if row.get("unit") else "")
+        cells = [worst(row, values[name][corner]) if values[name][corner] else "" for corner in CORNERS]
+        if row.get("stretch"):
+            status = "stretch, printed only"
+        elif not any(values[name].values()):
+            status = "not built yet (pending)"
+        elif f"frontend:spec:{name} " in pending:
+            status = "missed (pending)"
+        else:
+            status = "met"
+        print(f"| {name} | {limit} | " + " | ".join(cells) + f" | {status} |")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit(__doc__.strip())
+    main(sys.argv[1])

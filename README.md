@@ -24,40 +24,43 @@ chain in reset while the bias settles and then raises READY.
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/frontend.toml` on the schematic: every
-block as transistors with estimated wire loads, the sequencer RTL acting through d_cosim, and no layout
-extracted yet. The corners are tt (1.8 V, 27 C), slow (ss with high R and C, 1.62 V, -40 C) and fast (ff with
-low R and C, 1.98 V, 85 C). Each cell is the worst value at that corner, over trim codes, detector currents
-or mismatch samples where the bench sweeps them. Rows follow the limits file, and ready_baseline is our own
-row. The open rows are listed with their reasons in `signoff/pending`.
+The figures below come from one run of `signoff run signoff/frontend.toml`, the command that CI runs, on
+the schematic: every block as transistors with estimated wire loads, the sequencer RTL acting through
+d_cosim, and no layout extracted yet. The corners are tt (1.8 V, 27 C), slow (ss with high R and C, 1.62 V,
+-40 C) and fast (ff with low R and C, 1.98 V, 85 C). Each cell is the worst value at that corner, over trim
+codes, detector currents or mismatch samples where the bench sweeps them. Rows follow the limits file, and
+outpre_idle and ready_baseline are our own rows. The open rows are listed with their reasons in
+`signoff/pending`. The table is written by `python3 tools/results_table.py
+build/signoff/frontend/spec/values.csv` from that run.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| full_scale_typical | ≥ 0.54 and ≤ 0.66 V | 0.5929 |  |  | met |
-| full_scale | ≥ 0.45 and ≤ 0.75 V | 0.5929 | 0.5194 | 0.5267 | met |
-| peaking_time | ≥ 34 and ≤ 46 ns | 40.78 | 44.07 | 37.82 | met |
-| linearity | ≤ 1 % of full scale | 0.25 | 4.428 | 0.181 | missed (pending) |
-| eni | ≤ 100 nA rms | 99.94 | 83.07 | 125.1 | missed (pending) |
-| eni_stretch | ≤ 60 nA rms | 99.94 | 83.07 | 125.1 | stretch, printed only |
-| wakeup | ≤ 2000 ns | 1154 | 1654 | 1195 | met |
-| wakeup_stretch | ≤ 1000 ns | 1154 | 1654 | 1195 | stretch, printed only |
-| supply_current | ≤ 4 mA | 3.142 |  |  | met |
-| powerdown_current | ≤ 1 uA |  |  | 0.01351 | met |
-| offset_yield | ≥ 0.95  |  | 1.0 (40 of 40 samples) |  | met |
-| pm_rgc | ≥ 50 deg | 91.09 | 0 | 88.27 | missed (pending) |
-| pm_cm1 | ≥ 50 deg | 71.82 | 80.03 | 72.56 | met |
-| pm_cm2 | ≥ 50 deg | 54.62 | 70.94 | 49.66 | missed (pending) |
-| pm_dm1 | ≥ 50 deg | 61.53 | 60.82 | 65.7 | met |
-| pm_dm2 | ≥ 50 deg | 78.51 | 73.29 | 82.51 | met |
-| reference_start | ≤ 500 ns | 283.9 | 319.5 | 261.5 | met |
-| reference_ramp_start | ≥ 1  | 1 | 1 | 1 | met |
-| model_agreement | ≤ 3 % |  |  |  | not built yet (pending) |
-| sequencer_bench | ≤ 0  |  |  |  | not built yet (pending) |
-| sequencer_reset | ≤ 0  |  |  |  | not built yet (pending) |
-| flow_violations | ≤ 0  |  |  |  | not built yet (pending) |
-| flow_setup_slack | ≥ 0 ns |  |  |  | not built yet (pending) |
-| flow_hold_slack | ≥ 0 ns |  |  |  | not built yet (pending) |
-| ready_baseline | ≤ 2 mV | 0.01337 | 0.2671 | 0.004756 | met |
+| full_scale_typical | at least 0.54 and at most 0.66 V | 0.5921 |  |  | met |
+| full_scale | at least 0.45 and at most 0.75 V | 0.5921 | 0.5193 | 0.5262 | met |
+| peaking_time | at least 34 and at most 46 ns | 40.78 | 44.07 | 37.82 | met |
+| linearity | at most 1 % of full scale | 0.2386 | 4.434 | 0.1812 | missed (pending) |
+| eni | at most 100 nA rms | 99.09 | 84.61 | 119.6 | missed (pending) |
+| eni_stretch | at most 60 nA rms | 99.09 | 84.61 | 119.6 | stretch, printed only |
+| wakeup | at most 2000 ns | 1156 | 1654 | 1197 | met |
+| wakeup_stretch | at most 1000 ns | 1156 | 1654 | 1197 | stretch, printed only |
+| supply_current | at most 4 mA | 3.142 |  |  | met |
+| powerdown_current | at most 1 uA |  |  | 0.01351 | met |
+| offset_yield | at least 0.95 |  | 1 (mean of 40 samples) |  | met |
+| pm_rgc | at least 50 deg | 91.09 | 0 | 88.27 | missed (pending) |
+| pm_cm1 | at least 50 deg | 71.82 | 80.03 | 72.56 | met |
+| pm_cm2 | at least 50 deg | 54.62 | 70.94 | 49.66 | missed (pending) |
+| pm_dm1 | at least 50 deg | 61.53 | 60.82 | 65.7 | met |
+| pm_dm2 | at least 50 deg | 78.51 | 73.29 | 82.51 | met |
+| reference_start | at most 500 ns | 283.9 | 319.5 | 261.5 | met |
+| reference_ramp_start | at least 1 | 1 | 1 | 1 | met |
+| model_agreement | at most 3 % |  |  |  | not built yet (pending) |
+| sequencer_bench | at most 0 |  |  |  | not built yet (pending) |
+| sequencer_reset | at most 0 |  |  |  | not built yet (pending) |
+| flow_violations | at most 0 |  |  |  | not built yet (pending) |
+| flow_setup_slack | at least 0 ns |  |  |  | not built yet (pending) |
+| flow_hold_slack | at least 0 ns |  |  |  | not built yet (pending) |
+| outpre_idle | at least 0.2 and at most 0.5 V | 0.3403 | 0.3378 | 0.3244 | met |
+| ready_baseline | at most 2 mV | 0.01346 | 0.2693 | 0.004519 | met |
 
 ## Running it
 
