@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each note gives what went wrong, why, and what the design does now. Figures come from schematic
-simulations at the corner named.
+Each note gives what went wrong, why, and what the design does now. Every figure comes from a schematic
+simulation, either one bench run with `signoff sim` at the corner named or the whole `signoff run`.
 
 Booster headroom at the slow corner
   With the common-gate device's body at VSS, the booster output had to sit at IN plus a body-affected

@@ -95,7 +95,9 @@ def noise_by_block(totals_path: Path) -> dict[str, float]:
             device_total = value
             continue
         # a device's total, not its parts (flicker, channel, body resistors, thermal)
-        if re.search(r"(_1overf|_thermal)$", name) or not re.search(r"(sky130_fd_pr__[np]fet_01v8|\.r\w+|_r\w+)$", name):
+        if "fet_01v8." in name or re.search(r"(_1overf|_thermal)$", name):
+            continue
+        if not (name.endswith("fet_01v8") or name.startswith("onoise_total_r")):
             continue
         for block, marker in BLOCKS.items():
             if marker in name:
@@ -103,6 +105,9 @@ def noise_by_block(totals_path: Path) -> dict[str, float]:
                 break
     if device_total is None:
         raise measure.MeasureError(f"{totals_path} has no onoise_total")
+    listed = float(np.sqrt(sum(squares.values())))
+    if abs(listed / device_total - 1) > 0.02:
+        raise measure.MeasureError(f"the blocks add up to {listed:g} V rms, the total is {device_total:g} V rms")
     return {block: float(np.sqrt(square)) for block, square in squares.items()}
 
 

@@ -1,0 +1,45 @@
+"""Grouping of ngspice's per-device noise totals by block."""
+
+import math
+
+import pytest
+
+from femeas.measure import MeasureError
+from femeas.post import noise_by_block
+
+TOTALS = """\
+onoise_total = {total:.6e}
+onoise_total.m.xdut.xchain.xpre.xmb.msky130_fd_pr__nfet_01v8 = 3.000000e-05
+onoise_total.m.xdut.xchain.xpre.xmb.msky130_fd_pr__nfet_01v8.id = 2.900000e-05
+onoise_total.m.xdut.xchain.xpre.xmb.msky130_fd_pr__nfet_01v8.rd = 1.000000e-06
+onoise_total_r.xdut.xchain.xs2.xrfp.rbody = 4.000000e-05
+onoise_total_r.xdut.xchain.xs2.xrfp.rbody_thermal = 4.000000e-05
+onoise_total_rsens = 1.200000e-05
+"""
+
+
+def write_totals(folder, total):
+    path = folder / "noise_totals.txt"
+    path.write_text(TOTALS.format(total=total))
+    return path
+
+
+def test_devices_counted_once_by_block(tmp_path):
+    total = math.sqrt(3e-5**2 + 4e-5**2 + 1.2e-5**2)
+    blocks = noise_by_block(write_totals(tmp_path, total))
+    assert blocks["preamp"] == pytest.approx(3e-5)
+    assert blocks["stage2"] == pytest.approx(4e-5)
+    assert blocks["sensor"] == pytest.approx(1.2e-5)
+    assert blocks["stage1"] == 0.0
+
+
+def test_blocks_that_miss_the_total_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        noise_by_block(write_totals(tmp_path, 2e-4))
+
+
+def test_missing_total_fails(tmp_path):
+    path = tmp_path / "noise_totals.txt"
+    path.write_text("onoise_total_rsens = 1.0e-05\n")
+    with pytest.raises(MeasureError):
+        noise_by_block(path)
