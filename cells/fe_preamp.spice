@@ -11,7 +11,8 @@ XMND NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.
 
 * bias noise filters
 * The sources and sinks here multiply the reference's noise by 12 to 50, and the replica cannot cancel
-* it because REFPRE has a slower pole than OUTPRE, so both gate lines are low-passed near 0.5 MHz.
+* it because REFPRE has a slower pole than OUTPRE, so both gate lines are low-passed (about 0.4 MHz
+* for the PMOS line with its gate load, about 1.3 MHz for the NMOS line).
 * Reset closes a bypass across each resistor. The 10 uA diode then slews the whole gate line, so its
 * capacitor stays near 1 pF to keep that under 400 ns.
 XRFP IB PG VSS sky130_fd_pr__res_high_po w=0.35 l=100
@@ -55,9 +56,11 @@ XCR1 REFPRE VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=20
 
 * power-down clamps
 XMPU1 IB PDBI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPU2 PG PDBI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the clamps on the filtered lines are 0.35 um long, because 0.15 um leakage at ff and 85 C would
+* drop millivolts across the filter resistors and move the mirrored currents
+XMPU2 PG PDBI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPD1 NB PDI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPD3 NG PDI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPD3 NG PDI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPD2 BO PDI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wire loads until the block is drawn

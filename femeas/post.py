@@ -70,7 +70,9 @@ def linearity(run: Path) -> dict[str, float]:
         amplitude, offset = record_amplitude(time, vdiff, start)
         amplitudes.append(amplitude)
         figures[f"peak_{current * 1e6:g}ua_v".replace(".", "p")] = amplitude
-    zero, _ = record_amplitude(time, vdiff, ZERO_RECORD, offset)
+    # the zero-input record is read where the full-scale pulse peaked
+    full_scale_offset = offset
+    zero, _ = record_amplitude(time, vdiff, ZERO_RECORD, full_scale_offset)
     figures["peak_0ua_v"] = zero
     fit = measure.linearity_fit([0.0] + TRIANGLE_PEAKS, [zero] + amplitudes)
     figures["fs_peak_v"] = amplitudes[-1]
