@@ -36,18 +36,18 @@ build/signoff/frontend/spec/values.csv` from that run.
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | full_scale_typical | at least 0.54 and at most 0.66 V | 0.5921 |  |  | met |
-| full_scale | at least 0.45 and at most 0.75 V | 0.5921 | 0.5193 | 0.5262 | met |
-| peaking_time | at least 34 and at most 46 ns | 40.78 | 44.07 | 37.82 | met |
-| linearity | at most 1 % of full scale | 0.2386 | 4.434 | 0.1812 | missed (pending) |
+| full_scale | at least 0.45 and at most 0.75 V | 0.5921 | 0.5193 | 0.526 | met |
+| peaking_time | at least 34 and at most 46 ns | 40.78 | 44.07 | 37.81 | met |
+| linearity | at most 1 % of full scale | 0.2386 | 4.434 | 0.1836 | missed (pending) |
 | eni | at most 100 nA rms | 99.09 | 84.61 | 119.6 | missed (pending) |
 | eni_stretch | at most 60 nA rms | 99.09 | 84.61 | 119.6 | stretch, printed only |
-| wakeup | at most 2000 ns | 1156 | 1654 | 1197 | met |
-| wakeup_stretch | at most 1000 ns | 1156 | 1654 | 1197 | stretch, printed only |
+| wakeup | at most 2000 ns | 1157 | 1654 | 1196 | met |
+| wakeup_stretch | at most 1000 ns | 1157 | 1654 | 1196 | stretch, printed only |
 | supply_current | at most 4 mA | 3.142 |  |  | met |
 | powerdown_current | at most 1 uA |  |  | 0.01351 | met |
 | offset_yield | at least 0.95 |  | 1 (mean of 40 samples) |  | met |
-| pm_rgc | at least 50 deg | 91.09 | 0 | 88.27 | missed (pending) |
-| pm_cm1 | at least 50 deg | 71.82 | 80.03 | 72.56 | met |
+| pm_rgc | at least 50 deg | 91.09 | 0 | 88.24 | missed (pending) |
+| pm_cm1 | at least 50 deg | 71.82 | 80.03 | 72.57 | met |
 | pm_cm2 | at least 50 deg | 54.62 | 70.94 | 49.66 | missed (pending) |
 | pm_dm1 | at least 50 deg | 61.53 | 60.82 | 65.7 | met |
 | pm_dm2 | at least 50 deg | 78.51 | 73.29 | 82.51 | met |
@@ -59,8 +59,8 @@ build/signoff/frontend/spec/values.csv` from that run.
 | flow_violations | at most 0 |  |  |  | not built yet (pending) |
 | flow_setup_slack | at least 0 ns |  |  |  | not built yet (pending) |
 | flow_hold_slack | at least 0 ns |  |  |  | not built yet (pending) |
-| outpre_idle | at least 0.2 and at most 0.5 V | 0.3403 | 0.3378 | 0.3244 | met |
-| ready_baseline | at most 2 mV | 0.01346 | 0.2693 | 0.004519 | met |
+| outpre_idle | at least 0.2 and at most 0.5 V | 0.3403 | 0.3378 | 0.3238 | met |
+| ready_baseline | at most 2 mV | 0.0134 | 0.2701 | 0.0007226 | met |
 
 ## Running it
 
