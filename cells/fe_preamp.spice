@@ -42,8 +42,8 @@ XMPS OUTPRE PG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=14 ad=2.32 as=2.32 pd
 * RT, 7.7 kOhm drawn; stage 1 loads OUTPRE with about 3.6 kOhm, so the total is about 2.45 kOhm
 XRT VDD OUTPRE VSS sky130_fd_pr__res_high_po w=1.41 l=32.5
 
-* CT, 16.3 pF at code 15.5 (1.05 cnom), switches at VDD
-XCT OUTPRE VDD C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac cnom=11.6p
+* CT, 12.2 pF at code 15.5 (1.05 cnom); fixed part to VDD, bits switched at VSS
+XCT OUTPRE VDD C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac_gnd cnom=11.6p
 
 * replica for REFPRE: same source, cascode, sink and RT, no input
 XMCGR REFPRE CGG INR INR sky130_fd_pr__nfet_01v8 w=10 l=0.3 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58

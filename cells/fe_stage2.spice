@@ -10,11 +10,9 @@ XCFP OUTP SN C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac cnom=0.936p
 XCFN OUTN SP C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac cnom=0.936p
 
 * reset: outputs together and summing nodes together, C_f stays charged
-* nodes sit at mid-rail, so both halves conduct
-XMRON OUTP RSTE OUTN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMROP OUTP RSTEB OUTN VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRSN SP RSTE SN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRSP SP RSTEB SN VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* NMOS in an isolated p-well tied to VCM, where every node here idles, about 500 Ohm at ss and -40 C
+XMRON OUTP RSTE OUTN VCM sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMRSN SP RSTE SN VCM sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * bias, all mirrored from the IB diode (10 uA sunk by fe_bias)
 * unit devices carry 10 uA; NMOS at 1 uA/um so the tail saturates near 0.1 V

@@ -13,7 +13,7 @@ XPRE VDD VSS IN OUTPRE REFPRE IB_PRE PDI PDBI RSTE C0 C1 C2 C3 C4 C0B C1B C2B C3
 XS1 VDD VSS OUTPRE REFPRE OUT1P OUT1N IB_S1 VCM1 RSTE RSTEB C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B
 + S1SP S1SN S1SPG S1SNG S1CMO S1CMG fe_stage1
 
-XCR VDD VSS OUT1P OUT1N S2SP S2SN RSTE RSTEB C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B fe_cr
+XCR VDD VSS OUT1P OUT1N S2SP S2SN VCM1 RSTE RSTEB C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B fe_cr
 
 XS2 VDD VSS S2SP S2SN OUTP OUTN IB_S2 VCM RSTE RSTEB C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B
 + S2SPG S2SNG S2CMO S2CMG fe_stage2

@@ -13,8 +13,8 @@
 XMGO RTOP CALGOB VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * replica resistor, same width as the shaper resistors
 XRREP RTOP VREP VSS sky130_fd_pr__res_high_po w=1.41 l=42
-* replica array, switched side grounded
-XCREP VREP VSS C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac cnom={cnom_rep}
+* replica array, switched at VSS
+XCREP VREP VSS C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac_gnd cnom={cnom_rep}
 * discharge switch, about 1.2 ns with the largest code
 * PDBI opens it in power-down. Otherwise a CALRST held high would pull R_rep's top to VSS and the
 * charge switch would leak about 1.6 uA at ff, 1.98 V, 85 C.
