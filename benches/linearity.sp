@@ -1,21 +1,22 @@
 * linearity: output peak against triangle peak current, after a wake-up with the sequencer acting
 .include cells/fe_top.spice
 .param t_pd=20n
+.include benches/inc/stimulus.inc
 .include benches/inc/seq.inc
 
 Vdd vdd 0 {vdd}
 Xdut vdd 0 in outp outn pd rst cal_rst cal_go cal_strobe code0 code1 code2 code3 code4 cmp fe_top
 
-* sensor: a zero-input record from 2.1 us, after READY, then triangles of 20 ns rise and 450 ns fall,
-* 1.2 us apart from 3.3 us: 2.5, 25, 50, 100, 150, 200 and 250 uA
+* sensor: a zero-input record from t_zero, after READY, then triangles of 20 ns rise and 450 ns fall,
+* t_spacing apart from t_triangle
 Isens sens 0 pwl(0 0
-+ 3.3u 0 3.32u 2.5u 3.77u 0
-+ 4.5u 0 4.52u 25u 4.97u 0
-+ 5.7u 0 5.72u 50u 6.17u 0
-+ 6.9u 0 6.92u 100u 7.37u 0
-+ 8.1u 0 8.12u 150u 8.57u 0
-+ 9.3u 0 9.32u 200u 9.77u 0
-+ 10.5u 0 10.52u 250u 10.97u 0)
++ {t_triangle} 0 {t_triangle+20n} {i_tri1} {t_triangle+470n} 0
++ {t_triangle+1*t_spacing} 0 {t_triangle+1*t_spacing+20n} {i_tri2} {t_triangle+1*t_spacing+470n} 0
++ {t_triangle+2*t_spacing} 0 {t_triangle+2*t_spacing+20n} {i_tri3} {t_triangle+2*t_spacing+470n} 0
++ {t_triangle+3*t_spacing} 0 {t_triangle+3*t_spacing+20n} {i_tri4} {t_triangle+3*t_spacing+470n} 0
++ {t_triangle+4*t_spacing} 0 {t_triangle+4*t_spacing+20n} {i_tri5} {t_triangle+4*t_spacing+470n} 0
++ {t_triangle+5*t_spacing} 0 {t_triangle+5*t_spacing+20n} {i_tri6} {t_triangle+5*t_spacing+470n} 0
++ {t_triangle+6*t_spacing} 0 {t_triangle+6*t_spacing+20n} {i_tri7} {t_triangle+6*t_spacing+470n} 0)
 Csens sens 0 100p
 Rsens sens in 50
 Cadcp outp 0 2p

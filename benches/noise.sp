@@ -1,13 +1,15 @@
 * noise: equivalent noise current at the code the chip finds, from .noise and a small triangle
 .include cells/fe_top.spice
-.param pd_start=0 rst_start=0 t_pd=1 t_rst=1 code=16 cal=0 tri=0
+.param pd_start=0 rst_start=0 t_pd=1 t_rst=1 code=16 cal=0 tri_on=0
+.include benches/inc/stimulus.inc
 .include benches/inc/pins.inc
 
 Vdd vdd 0 {vdd}
 Xdut vdd 0 in outp outn pd rst cal_rst cal_go cal_strobe code0 code1 code2 code3 code4 cmp fe_top
 
 * sensor: noise input, and a triangle of 20 ns rise and 450 ns fall for the gain
-Isens sens 0 dc 0 ac 1 pwl(0 0 100n 0 120n {tri} 570n 0)
+Isens sens 0 dc 0 ac 1 pwl(0 0 {t_noise_triangle} 0 {t_noise_triangle+20n} {tri_on*i_noise_triangle}
++ {t_noise_triangle+470n} 0)
 Csens sens 0 100p
 Rsens sens in 50
 Cadcp outp 0 2p
@@ -23,10 +25,9 @@ write noise_spectrum.raw frequency onoise_spectrum
 setplot noise2
 print all > noise_totals.txt
 
-alterparam tri = 25u
+alterparam tri_on = 1
 reset
 tran 0.2n 1.2u
 write noise_triangle.raw v(outp) v(outn)
-echo "triangle_ua = 25"
 .endc
 .end

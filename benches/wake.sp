@@ -30,11 +30,19 @@ let baseline_at_ready_mv = abs(v_ready - v_final)*1000
 let ready_ns = (ready_at - 20n)*1e9
 echo "ready_ns = $&ready_ns"
 
-* a dead preamplifier also gives a flat baseline, so its idle level is held too
+* OUTPRE and REFPRE at READY: a preamplifier still settling shows here before it shows at the output,
+* and a dead one, whose baseline is also flat, fails the idle level
+meas tran outpre_ready find v(xdut.xchain.outpre) at=ready_at
+meas tran refpre_ready find v(xdut.xchain.refpre) at=ready_at
 meas tran outpre_end avg v(xdut.xchain.outpre) from=3.3u to=3.5u
-meas tran vdd_end avg v(vdd) from=3.3u to=3.5u
-let outpre_below_vdd_v = vdd_end - outpre_end
+meas tran refpre_end avg v(xdut.xchain.refpre) from=3.3u to=3.5u
+meas tran vdd_ready find v(vdd) at=ready_at
+let outpre_below_vdd_v = vdd_ready - outpre_ready
+let outpre_at_ready_mv = abs(outpre_ready - outpre_end)*1000
+let refpre_at_ready_mv = abs(refpre_ready - refpre_end)*1000
 echo "outpre_below_vdd_v = $&outpre_below_vdd_v"
+echo "outpre_at_ready_mv = $&outpre_at_ready_mv"
+echo "refpre_at_ready_mv = $&refpre_at_ready_mv"
 echo "t_wake_ns = $&t_wake_ns"
 echo "baseline_at_ready_mv = $&baseline_at_ready_mv"
 .endc

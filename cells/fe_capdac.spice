@@ -1,6 +1,6 @@
 * fe_capdac: binary trim array, 0.70 to 1.40 of cnom in 31 steps, single plates switched at B
-* For arrays whose B end is stage 2's virtual ground, exactly VCM. fe_capdac_ser and fe_capdac_gnd follow
-* the same law of code with their switches at VSS.
+* For arrays whose B end is stage 2's virtual ground, exactly VCM. fe_capdac_hi (PMOS at stage 1's virtual
+* ground) and fe_capdac_gnd (NMOS at VSS) follow the same law of code.
 
 .subckt fe_capdac A B C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS cnom=1p
 

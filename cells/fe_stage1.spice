@@ -10,17 +10,17 @@ XRINN INN SP VSS sky130_fd_pr__res_high_po w=1.41 l=11.801
 XRFP SN OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=14.4022
 XRFN SP OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=14.4022
 * C_f1 array, 1.05 cnom at code 15.5 gives R_f1 C_f1 = 21 ns
-XCFP OUTP SN C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac_ser cnom=4.06p
-XCFN OUTN SP C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac_ser cnom=4.06p
+XCFP OUTP SN C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac_hi cnom=4.06p
+XCFN OUTN SP C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac_hi cnom=4.06p
 
 * reset: outputs together and summing nodes together, C_f stays charged
 * The nodes idle near VCM1, inside the band where switches on the substrate are off at ss and -40 C,
 * so both halves sit in their own wells tied to VCM1 (outputs) or SN (summing nodes). Each pair is
 * about 1.6 kOhm there.
 XMRON OUTP RSTE OUTN VCM1 sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMROP OUTP RSTEB OUTN VCM1 sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMROP OUTP RSTEB OUTN VCM1 sky130_fd_pr__pfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58
 XMRSN SP RSTE SN SN sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMRSP SP RSTEB SN SN sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMRSP SP RSTEB SN SN sky130_fd_pr__pfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.58 ps=400.58
 
 * bias, all mirrored from the IB diode (10 uA sunk by fe_bias)
 * unit devices carry 10 uA; L = 0.5 for mirror accuracy

@@ -15,14 +15,46 @@ import numpy as np
 from femeas import measure
 from femeas.raw import read_vectors
 
-# times and amplitudes as the decks set them
-CHARGE_MIDDLE = 2.0e-6
-ZERO_RECORD = 2.1e-6
-TRIANGLE_STARTS = [3.3e-6 + 1.2e-6 * k for k in range(7)]
-TRIANGLE_PEAKS = [2.5e-6, 25e-6, 50e-6, 100e-6, 150e-6, 200e-6, 250e-6]
+STIMULUS = Path(__file__).resolve().parent.parent / "benches" / "inc" / "stimulus.inc"
 RECORD_LENGTH = 1.1e-6
-NOISE_TRIANGLE_START = 100e-9
-NOISE_TRIANGLE_PEAK = 25e-6
+TRIANGLE_COUNT = 7
+
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$")
+
+
+def spice_number(text: str) -> float:
+    """A plain SPICE number such as 2.5u or 1.2e-6; an expression or a stray unit raises MeasureError."""
+    match = SPICE_NUMBER.match(text.strip().lower())
+    if not match:
+        raise measure.MeasureError(f"{text!r} is not a plain SPICE number")
+    return float(match.group(1)) * SPICE_SCALE.get(match.group(2) or "", 1.0)
+
+
+def read_stimulus(path: Path = STIMULUS) -> dict[str, float]:
+    """The .param values of the decks' shared stimulus file."""
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if words[0].lower() != ".param":
+            raise measure.MeasureError(f"{path}:{number}: only .param lines are read, not {line!r}")
+        for word in words[1:]:
+            name, equals, value = word.partition("=")
+            if not equals or not name:
+                raise measure.MeasureError(f"{path}:{number}: {word!r} is not name=value")
+            values[name.lower()] = spice_number(value)
+    return values
+
+
+def stimulus(*names: str) -> list[float]:
+    values = read_stimulus()
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise measure.MeasureError(f"{STIMULUS} has no {', '.join(missing)}")
+    return [values[name] for name in names]
+
 
 BLOCKS = {
     "preamp": ".xpre.",
@@ -40,13 +72,22 @@ def differential(vectors: dict[str, np.ndarray]) -> tuple[np.ndarray, np.ndarray
     return vectors["time"], vectors["v(outp)"] - vectors["v(outn)"]
 
 
+def charge_peak(time, vdiff, middle: float) -> measure.Peak:
+    level = measure.baseline(time, vdiff, middle - 150e-9, middle - 10e-9)
+    found = measure.peak(time, vdiff, window=(middle, middle + 250e-9), baseline=level)
+    return measure.Peak(found.value - level, found.time, found.index)
+
+
 def pulse(run: Path) -> dict[str, float]:
+    charge, repeat = stimulus("t_charge", "t_repeat")
     time, vdiff = differential(read_vectors(run / "pulse.raw"))
-    level = measure.baseline(time, vdiff, CHARGE_MIDDLE - 150e-9, CHARGE_MIDDLE - 10e-9)
-    found = measure.peak(time, vdiff, window=(CHARGE_MIDDLE, CHARGE_MIDDLE + 250e-9), baseline=level)
+    first = charge_peak(time, vdiff, charge)
+    second = charge_peak(time, vdiff, repeat)
     return {
-        "tpeak_ns": (found.time - CHARGE_MIDDLE) * 1e9,
-        "charge_peak_mv": (found.value - level) * 1e3,
+        "tpeak_ns": (first.time - charge) * 1e9,
+        "charge_peak_mv": first.value * 1e3,
+        "repeat_peak_mv": second.value * 1e3,
+        "repeat_error_pct": abs(first.value / second.value - 1) * 100,
     }
 
 
@@ -63,18 +104,20 @@ def record_amplitude(time, vdiff, start: float, offset: float | None = None) -> 
 
 
 def linearity(run: Path) -> dict[str, float]:
+    zero_record, first, spacing = stimulus("t_zero", "t_triangle", "t_spacing")
+    peaks = stimulus(*(f"i_tri{k}" for k in range(1, TRIANGLE_COUNT + 1)))
     time, vdiff = differential(read_vectors(run / "linearity.raw"))
     figures = {}
     amplitudes = []
-    for start, current in zip(TRIANGLE_STARTS, TRIANGLE_PEAKS):
-        amplitude, offset = record_amplitude(time, vdiff, start)
+    for index, current in enumerate(peaks):
+        amplitude, offset = record_amplitude(time, vdiff, first + index * spacing)
         amplitudes.append(amplitude)
         figures[f"peak_{current * 1e6:g}ua_v".replace(".", "p")] = amplitude
     # the zero-input record is read where the full-scale pulse peaked
     full_scale_offset = offset
-    zero, _ = record_amplitude(time, vdiff, ZERO_RECORD, full_scale_offset)
+    zero, _ = record_amplitude(time, vdiff, zero_record, full_scale_offset)
     figures["peak_0ua_v"] = zero
-    fit = measure.linearity_fit([0.0] + TRIANGLE_PEAKS, [zero] + amplitudes)
+    fit = measure.linearity_fit([0.0] + peaks, [zero] + amplitudes)
     figures["fs_peak_v"] = amplitudes[-1]
     figures["inl_pct"] = fit.inl_percent
     figures["inl_worst_ua"] = fit.worst_current * 1e6
@@ -116,18 +159,18 @@ def noise_by_block(totals_path: Path) -> dict[str, float]:
 def noise(run: Path) -> dict[str, float]:
     spectrum = read_vectors(run / "noise_spectrum.raw")
     output_rms = measure.integrate_noise(spectrum["frequency"], spectrum["onoise_spectrum"])
+    start, current = stimulus("t_noise_triangle", "i_noise_triangle")
     time, vdiff = differential(read_vectors(run / "noise_triangle.raw"))
-    level = measure.baseline(time, vdiff, 20e-9, NOISE_TRIANGLE_START - 5e-9)
-    found = measure.peak(time, vdiff, window=(NOISE_TRIANGLE_START, NOISE_TRIANGLE_START + RECORD_LENGTH),
-                         baseline=level)
+    level = measure.baseline(time, vdiff, 20e-9, start - 5e-9)
+    found = measure.peak(time, vdiff, window=(start, start + RECORD_LENGTH), baseline=level)
     output_peak = found.value - level
-    eni = measure.equivalent_noise_current(output_rms, output_peak, NOISE_TRIANGLE_PEAK)
+    eni = measure.equivalent_noise_current(output_rms, output_peak, current)
     figures = {
         "noise_rms_uv": output_rms * 1e6,
-        "gain_mv_per_ua": output_peak / NOISE_TRIANGLE_PEAK * 1e-3,
+        "gain_mv_per_ua": output_peak / current * 1e-3,
         "eni_na": eni * 1e9,
     }
-    gain = output_peak / NOISE_TRIANGLE_PEAK
+    gain = output_peak / current
     for block, rms in noise_by_block(run / "noise_totals.txt").items():
         figures[f"eni_{block}_na"] = rms / gain * 1e9
     return figures

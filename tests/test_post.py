@@ -5,7 +5,7 @@ import math
 import pytest
 
 from femeas.measure import MeasureError
-from femeas.post import noise_by_block
+from femeas.post import noise_by_block, read_stimulus
 
 TOTALS = """\
 onoise_total = {total:.6e}
@@ -43,3 +43,28 @@ def test_missing_total_fails(tmp_path):
     path.write_text("onoise_total_rsens = 1.0e-05\n")
     with pytest.raises(MeasureError):
         noise_by_block(path)
+
+
+def test_stimulus_values_with_spice_suffixes(tmp_path):
+    path = tmp_path / "stimulus.inc"
+    path.write_text("* times\n.param t_charge=2u t_repeat=3.5e-6\n\n.param i_tri1=2.5u big=1meg\n")
+    values = read_stimulus(path)
+    assert values["t_charge"] == pytest.approx(2e-6)
+    assert values["t_repeat"] == pytest.approx(3.5e-6)
+    assert values["i_tri1"] == pytest.approx(2.5e-6)
+    assert values["big"] == pytest.approx(1e6)
+
+
+@pytest.mark.parametrize("line", [".param t_charge={2u+1n}", ".param t_charge", "Isens sens 0 1m", ".param t=2us"])
+def test_stimulus_lines_that_are_not_plain_fail(tmp_path, line):
+    path = tmp_path / "stimulus.inc"
+    path.write_text(line + "\n")
+    with pytest.raises(MeasureError):
+        read_stimulus(path)
+
+
+def test_decks_share_the_stimulus_file():
+    values = read_stimulus()
+    for name in ("t_charge", "t_repeat", "t_zero", "t_triangle", "t_spacing", "t_noise_triangle"):
+        assert values[name] > 0
+    assert [values[f"i_tri{k}"] for k in range(1, 8)] == sorted(values[f"i_tri{k}"] for k in range(1, 8))
