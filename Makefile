@@ -7,7 +7,7 @@ PYTHON ?= python3
 
 SEQ_SOURCES := rtl/fe_seq.sv rtl/fe_seq_cosim.sv
 
-.PHONY: all seq seq-smoke test typical check clean
+.PHONY: all seq seq-smoke test typical crossings check clean
 
 all: seq
 
@@ -27,9 +27,23 @@ test: seq
 	$(PYTHON) -m pytest -q tests
 
 # every bench of the chain once at the typical corner, with its figures
-BENCHES := pulse linearity noise wake supply powerdown offset loops refstart
+BENCHES := pulse linearity noise wake supply powerdown offset loops refstart reset
 typical: seq
 	for bench in $(BENCHES); do signoff sim signoff/frontend.toml $$bench --corner tt || exit 1; done
+
+# each block's shortest bench at the crossings of the ranges, outside CI; doc/crossings.rst records them
+CROSSING_CORNERS := ss_cold_lowrc ff_hot_lowvdd ff_cold_highvdd tt_hot_lowvdd ss_hot_highrc_highvdd
+CROSSING_BENCHES := refstart headroom reset trim pulse loops
+CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),$(BUILD)/crossings/$(bench).$(corner).txt))
+
+crossings: seq $(CROSSING_RUNS)
+	@cat $(CROSSING_RUNS)
+
+$(BUILD)/crossings/%.txt: | seq
+	@mkdir -p $(dir $@)
+	@# a missed row or a failed run is recorded with its exit status, and the other runs go on
+	signoff sim benches/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+		--out $(BUILD)/crossings/run.$* > $@.part 2>&1; echo "exit status $$?" >> $@.part; mv $@.part $@
 
 # what CI runs: the tests, then the whole sign-off
 check: test

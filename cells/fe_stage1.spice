@@ -15,8 +15,8 @@ XCFN OUTN SP C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac_hi cnom=4.06p
 
 * reset: outputs together and summing nodes together, C_f stays charged
 * The nodes idle near VCM1, inside the band where switches on the substrate are off at ss and -40 C,
-* so both halves sit in their own wells tied to VCM1 (outputs) or SN (summing nodes). Each pair is
-* about 1.6 kOhm there.
+* so both halves sit in their own wells tied to VCM1 (outputs) or SN (summing nodes). The PMOS carry
+* the current there, about 0.5 kOhm across the outputs and 0.7 kOhm across the summing nodes.
 XMRON OUTP RSTE OUTN VCM1 sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMROP OUTP RSTEB OUTN VCM1 sky130_fd_pr__pfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58
 XMRSN SP RSTE SN SN sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58

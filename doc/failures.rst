@@ -92,3 +92,27 @@ Comparator decisions that depend on the time step
   steps. With 0.1 ns steps the same search gave 30 and with 0.05 ns it gave 31. The benches that run a
   calibration now limit the step to 0.05 ns (the trim search and the pulse bench) or 0.1 ns (wake and
   linearity), and the noise bench reads 119.6 nA at fast on code 31.
+
+Mid-rail switches that do not conduct at the slow corner
+  At ss, 1.62 V and -40 C the transmission gates of the C_c and C_f2 trim bits, the reset switches of both
+  stages and of the coupling nodes, and the gate-line filter bypass were off, because every one of them sat
+  near mid-rail with its body on a supply. The reset bench (steady 100 uA detector current, 5 uA pushed
+  through stage 2's summing nodes) reads 231 mV across stage 1's shorted outputs at slow with those cells.
+  Every such switch now sits in its own well tied to one of its terminals or to the common-mode level it
+  works at, so it has no body effect. An NMOS at VCM conducts at about 10 kOhm um there, where it read
+  105 kOhm um on the substrate. The reset bench reads 10.7 mV at slow with the cells of this landing.
+
+Series-plate C_f1 bits loading stage 1
+  The first fix of the C_f1 array used two plates in series with the middle switched to VSS. An excluded
+  bit then hangs one plate on stage 1's output and one on its summing node, about 4.4 pF each at code 7,
+  which lowers stage 1's feedback factor and adds a pole that the replica cannot see. With it the pulse
+  bench read 43.0 ns at tt (code 17) and 50.2 ns at slow (code 7). The bits are now single plates switched
+  at stage 1's virtual ground by PMOS in an n-well tied to that node, which sits at about 1.15 V at slow,
+  so the devices have 1.15 V of gate drive. The same bench then read 41.9 ns at tt and 47.2 ns at slow.
+
+Stage 1's reset too weak at slow
+  The first well-tied reset switches of stage 1 (40 um NMOS and PMOS for each pair) left 65.8 mV across the
+  shorted outputs at slow in the reset bench. The stage's nodes idle at 1.0 to 1.15 V there, where the PMOS
+  carries the current, and the OTA multiplies what is left across the summing nodes. The PMOS are now
+  200 um (summing nodes) and 120 um (outputs), and the bench reads 10.7 mV.
+
