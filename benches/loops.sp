@@ -1,6 +1,6 @@
 * loops: phase margin of the five feedback loops by double injection at their break points
 .include cells/fe_top.spice
-.param pd_start=0 rst_start=0 t_pd=1 t_rst=1 code=16 cal=0 idet=0
+.param pd_start=0 rst_start=0 t_pd=1 t_rst=1 code=16 cal=0 idet=0 idm2=0
 .param vin_rgc=0 iin_rgc=0 vin_cm1=0 iin_cm1=0 vin_cm2=0 iin_cm2=0
 .param vin_dm1=0 iin_dm1=0 vin_dm2=0 iin_dm2=0
 .include benches/inc/pins.inc
@@ -13,6 +13,12 @@ Xdut vdd 0 in outp outn pd rst cal_rst cal_go cal_strobe code0 code1 code2 code3
 Isens sens 0 dc {idet}
 Csens sens 0 100p
 Rsens sens in 50
+* stage 2 at signal: the C-R blocks a steady detector current, so a differential current goes
+* straight into stage 2's summing nodes and out through R_f2. An ideal source leaves the loops
+* unloaded, and the control block scales it so that each output sits 0.3 V from its idle level.
+IDM2P 0 s2sp dc {idm2}
+IDM2N s2sn 0 dc {idm2}
+
 Cadcp outp 0 2p
 Cadcn outn 0 2p
 
@@ -37,16 +43,29 @@ VZNONE none 0 0
 .include benches/inc/sar.inc
 let calibrated = const.found_code
 
+* stage 2's injection for 0.6 V differential, from one operating point (R_f2 carries no other DC)
+setplot const
+let idm2_full = 0
+let idm2_neg = 0
+alterparam idm2 = 10u
+reset
+op
+let const.idm2_full = 10u*0.6/(v(outp) - v(outn))
+let const.idm2_neg = -const.idm2_full
+destroy $curplot
+set stage2 = ( 0 $&const.idm2_full $&const.idm2_neg )
+echo "stage 2 injection: $stage2 A"
+
 foreach codev 0 31 $&calibrated
   foreach loop rgc cm1 cm2 dm1 dm2
-    set currents = ( 0 )
+    set currents = ( 0 125u 250u )
+    set drive = idet
     set drvn = none
     set gaten = none
     set srcn = vznone
     strcmp differs $loop rgc
     if $differs = 0
       set figname = pm_rgc_deg
-      set currents = ( 0 125u 250u )
       set drvp = bo
       set gatep = cgg
       set srcp = vzrgc
@@ -61,6 +80,8 @@ foreach codev 0 31 $&calibrated
     strcmp differs $loop cm2
     if $differs = 0
       set figname = pm_cm2_deg
+      set currents = ( $stage2 )
+      set drive = idm2
       set drvp = s2cmo
       set gatep = s2cmg
       set srcp = vzcm2
@@ -78,6 +99,8 @@ foreach codev 0 31 $&calibrated
     strcmp differs $loop dm2
     if $differs = 0
       set figname = pm_dm2_deg
+      set currents = ( $stage2 )
+      set drive = idm2
       set drvp = s2sp
       set drvn = s2sn
       set gatep = s2spg
@@ -87,7 +110,9 @@ foreach codev 0 31 $&calibrated
     end
     foreach idv $currents
       alterparam code = $codev
-      alterparam idet = $idv
+      alterparam idet = 0
+      alterparam idm2 = 0
+      alterparam $drive = $idv
 
       * voltage injection
       alterparam vin_$loop = 1
@@ -117,7 +142,7 @@ foreach codev 0 31 $&calibrated
         let pm = 0
       end
       let fc_mhz = f_cross/1e6
-      echo "loop $loop at code $codev and $idv A: crossover $&fc_mhz MHz, margin $&pm deg"
+      echo "loop $loop at code $codev and $drive = $idv A: crossover $&fc_mhz MHz, margin $&pm deg"
       echo "$figname = $&pm"
       destroy $vplot
       destroy $curplot

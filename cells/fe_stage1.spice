@@ -9,7 +9,7 @@ XRINN INN SP VSS sky130_fd_pr__res_high_po w=1.41 l=11.801
 * R_f1 3.6k, gain 1.2
 XRFP SN OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=14.4022
 XRFN SP OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=14.4022
-* C_f1 array, 1.05 cnom at code 15.5 gives R_f1 C_f1 = 21 ns
+* C_f1 array, 1.05 cnom at code 15.5 gives R_f1 C_f1 = 15.3 ns
 XCFP OUTP SN C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac_ser cnom=4.06p
 XCFN OUTN SP C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac_ser cnom=4.06p
 
@@ -31,31 +31,35 @@ XMNNB NBIASD NBIASD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd
 * impedances of OUTPRE and REFPRE also differentially, so 25k with the mirror gate capacitance
 * filters it near 2.5 MHz; a larger RC would stretch the bias settling past the wake-up budget
 XRNF NBIASD NBIAS VSS sky130_fd_pr__res_high_po w=0.35 l=25.8635
-* cascode gates: a replica at the cascode current density sits on a resistor, whose drop is the
-* headroom left to the current source below (25k for the sinks, 30k for the top sources)
+* cascode gates
+* Each gate is the VGS of a diode of the current source's own type and L, run from the unit
+* current at a higher density, so the headroom below the cascode is a VGS difference that grows
+* when cold, where an I R drop would shrink with the reference current. The top sources get 4.4x
+* their density, the sinks a 0.7/2 diode. At ss, 1.62 V, -40 C with a steady 250 uA every source
+* stays VDSAT + 0.1 V or more out of triode.
 XMPVN VBN IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMNVN VBN VBN NREP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRVN NREP VSS VSS sky130_fd_pr__res_high_po w=0.69 l=51.8851
+XMNVD VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=2 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XMNVP VBP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPVP VBP VBP PREP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRVP VDD PREP VSS sky130_fd_pr__res_high_po w=0.69 l=62.4851
+XMPVD VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
 
 * input pair, 960/0.15 in weak inversion, 440 uA each for a gm of 10.2 mS
 XMINP FOLDN SPG TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 m=48 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMINN FOLDP SNG TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 m=48 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* tail, 80 x unit, 885 uA at the tail drain voltage
+* tail, 80 x unit, 895 uA at the tail drain voltage
 XMTAIL TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* top sources, 56 x unit, about 460 uA of the 640 uA needed at 0.2 V drain-source
-XMTOPP FOLDP IB VDD VDD sky130_fd_pr__pfet_01v8 w=56 l=0.5 m=8 ad=16.24 as=16.24 pd=112.58 ps=112.58
-XMTOPN FOLDN IB VDD VDD sky130_fd_pr__pfet_01v8 w=56 l=0.5 m=8 ad=16.24 as=16.24 pd=112.58 ps=112.58
-* CMFB-controlled top sources, 12.4 x the CMFB diode, about 180 uA at balance
-XMTOPCP FOLDP CMG VDD VDD sky130_fd_pr__pfet_01v8 w=99 l=0.5 ad=28.71 as=28.71 pd=198.58 ps=198.58
-XMTOPCN FOLDN CMG VDD VDD sky130_fd_pr__pfet_01v8 w=99 l=0.5 ad=28.71 as=28.71 pd=198.58 ps=198.58
-* PMOS cascodes, about 205 uA; short L keeps the folding pole high
-XMPCP OUTP VBP FOLDP VDD sky130_fd_pr__pfet_01v8 w=72 l=0.15 ad=20.88 as=20.88 pd=144.58 ps=144.58
-XMPCN OUTN VBP FOLDN VDD sky130_fd_pr__pfet_01v8 w=72 l=0.15 ad=20.88 as=20.88 pd=144.58 ps=144.58
-* NMOS cascodes and sinks, 24 x unit, 245 uA each, of which 40 to 60 uA come through R_in1 and R_f1
+* top sources, 47 x unit, about 400 uA of the 650 uA needed, so the CMFB pair sits balanced at VCM1
+XMTOPP FOLDP IB VDD VDD sky130_fd_pr__pfet_01v8 w=47 l=0.5 m=8 ad=13.63 as=13.63 pd=94.58 ps=94.58
+XMTOPN FOLDN IB VDD VDD sky130_fd_pr__pfet_01v8 w=47 l=0.5 m=8 ad=13.63 as=13.63 pd=94.58 ps=94.58
+* CMFB-controlled top sources, 6.2 x the CMFB diode, about 240 uA at balance; wide for the same
+* VDSAT as the fixed ones
+XMTOPCP FOLDP CMG VDD VDD sky130_fd_pr__pfet_01v8 w=280 l=0.5 ad=81.2 as=81.2 pd=560.58 ps=560.58
+XMTOPCN FOLDN CMG VDD VDD sky130_fd_pr__pfet_01v8 w=280 l=0.5 ad=81.2 as=81.2 pd=560.58 ps=560.58
+* PMOS cascodes, about 200 uA idle and twice that at full scale; short L keeps the folding pole
+* high, and the width holds VDSAT down at the peak
+XMPCP OUTP VBP FOLDP VDD sky130_fd_pr__pfet_01v8 w=216 l=0.15 ad=62.64 as=62.64 pd=432.58 ps=432.58
+XMPCN OUTN VBP FOLDN VDD sky130_fd_pr__pfet_01v8 w=216 l=0.15 ad=62.64 as=62.64 pd=432.58 ps=432.58
+* NMOS cascodes and sinks, 24 x unit, 255 uA each, of which 40 to 60 uA come through R_in1 and R_f1
 XMNCP OUTP VBN SINKP VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMNCN OUTN VBN SINKN VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMSINKP SINKP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58
@@ -65,13 +69,13 @@ XMSINKN SINKN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84
 * 40k each, a small load next to R_f1 + R_in1
 XRCMP OUTP CMSENSE VSS sky130_fd_pr__res_high_po w=0.35 l=41.9712
 XRCMN OUTN CMSENSE VSS sky130_fd_pr__res_high_po w=0.35 l=41.9712
-* 20 uA per side, short and wide for gain
+* 40 uA per side, short and wide for gain
 XMCMS CMA CMSENSE CMTAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMCMR CMO VCM1 CMTAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMCMT CMTAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMCMLA CMA CMA VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* reference side diode, drives CMO
-XMCMLB CMO CMO VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCMT CMTAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMCMLA CMA CMA VDD VDD sky130_fd_pr__pfet_01v8 w=45 l=0.5 ad=13.05 as=13.05 pd=90.58 ps=90.58
+* reference side diode, drives CMO; a low mirror ratio keeps the CMG pole above the loop's crossover
+XMCMLB CMO CMO VDD VDD sky130_fd_pr__pfet_01v8 w=45 l=0.5 ad=13.05 as=13.05 pd=90.58 ps=90.58
 
 * estimated wire loads until the block is drawn
 Cw_OUTP OUTP VSS 20f

@@ -1,11 +1,11 @@
-* fe_stage2: second shaper stage, gain 4.8 with one RC integration, drives the ADC
+* fe_stage2: second shaper stage, gain 6.2 with one RC integration, drives the ADC
 
 .subckt fe_stage2 VDD VSS SP SN OUTP OUTN IB VCM RSTE RSTEB C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B SPG SNG CMO CMG
 
-* R_f2 12k against R_d 2.5k in fe_cr
+* R_f2 15.5k against R_d 2.5k in fe_cr
 XRFP SN OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=66.07
 XRFN SP OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=66.07
-* C_f2 array, 1.05 cnom at code 15.5 gives R_f2 C_f2 = 21 ns
+* C_f2 array, 1.05 cnom at code 15.5 gives R_f2 C_f2 = 15.3 ns
 XCFP OUTP SN C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac cnom=0.936p
 XCFN OUTN SP C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac cnom=0.936p
 
@@ -23,31 +23,30 @@ XMNNB NBIASD NBIASD VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=
 * impedances of OUTPRE and REFPRE also differentially, so 25k with the mirror gate capacitance
 * filters it near 2.5 MHz; a larger RC would stretch the bias settling past the wake-up budget
 XRNF NBIASD NBIAS VSS sky130_fd_pr__res_high_po w=0.35 l=25.8635
-* cascode gates: a replica at the cascode current density sits on a resistor, whose drop is the
-* headroom left to the current source below (25k for the sinks, 25k for the top sources)
+* cascode gates, from diodes of the sources' own type at a higher density as in fe_stage1
+* (the top sources at 8x), so the headroom grows when cold; every source stays VDSAT + 0.1 V
+* or more out of triode with the outputs 0.3 V either side of VCM at ss, 1.62 V, -40 C
 XMPVN VBN IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMNVN VBN VBN NREP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRVN NREP VSS VSS sky130_fd_pr__res_high_po w=0.69 l=51.8851
+XMNVD VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=2 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XMNVP VBP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMPVP VBP VBP PREP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRVP VDD PREP VSS sky130_fd_pr__res_high_po w=0.69 l=51.8851
+XMPVD VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair, 300/0.15, 205 uA each for 4.6 mS; wide for a low VGS at VCM = 0.81 V
 XMINP FOLDN SPG TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 m=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMINN FOLDP SNG TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 m=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* tail, 44 x unit, 440 uA
+* tail, 44 x unit, 415 uA
 XMTAIL TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=22 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* top sources, 22 x unit, about 185 uA of the 345 uA needed
+* top sources, 22 x unit, about 195 uA of the 350 uA needed
 XMTOPP FOLDP IB VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=0.5 m=8 ad=6.38 as=6.38 pd=44.58 ps=44.58
 XMTOPN FOLDN IB VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=0.5 m=8 ad=6.38 as=6.38 pd=44.58 ps=44.58
-* CMFB-controlled top sources, 8.75 x the CMFB diode, about 160 uA at balance
+* CMFB-controlled top sources, 4.4 x the CMFB diode, about 160 uA at balance
 XMTOPCP FOLDP CMG VDD VDD sky130_fd_pr__pfet_01v8 w=70 l=0.5 ad=20.3 as=20.3 pd=140.58 ps=140.58
 XMTOPCN FOLDN CMG VDD VDD sky130_fd_pr__pfet_01v8 w=70 l=0.5 ad=20.3 as=20.3 pd=140.58 ps=140.58
-* PMOS cascodes, 150 uA at the replica density
+* PMOS cascodes, 145 uA
 XMPCP OUTP VBP FOLDP VDD sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XMPCN OUTN VBP FOLDN VDD sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
-* NMOS cascodes and sinks, 15 x unit, 150 uA each
+* NMOS cascodes and sinks, 15 x unit, 145 uA each
 XMNCP OUTP VBN SINKP VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMNCN OUTN VBN SINKN VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMSINKP SINKP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=150 l=0.5 ad=43.5 as=43.5 pd=300.58 ps=300.58
@@ -62,13 +61,16 @@ XCD4 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=27.2361 l=27.2361
 * 40k each
 XRCMP OUTP CMSENSE VSS sky130_fd_pr__res_high_po w=0.35 l=41.9712
 XRCMN OUTN CMSENSE VSS sky130_fd_pr__res_high_po w=0.35 l=41.9712
-* 20 uA per side, short and wide for a low VGS at VCM
+* 128 fF across each sense resistor, a zero near 30 MHz for the common-mode loop's phase
+XCCMP OUTP CMSENSE sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCCMN OUTN CMSENSE sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* 40 uA per side, short and wide for a low VGS at VCM
 XMCMS CMA CMSENSE CMTAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMCMR CMO VCM CMTAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMCMT CMTAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMCMLA CMA CMA VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* reference side diode, drives CMO
-XMCMLB CMO CMO VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCMT CMTAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMCMLA CMA CMA VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* reference side diode, drives CMO; a low mirror ratio keeps the CMG pole above the loop's crossover
+XMCMLB CMO CMO VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * estimated wire loads until the block is drawn
 Cw_OUTP OUTP VSS 20f
