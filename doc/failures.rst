@@ -116,3 +116,40 @@ Stage 1's reset too weak at slow
   carries the current, and the OTA multiplies what is left across the summing nodes. The PMOS are now
   200 um (summing nodes) and 120 um (outputs), and the bench reads 10.7 mV.
 
+Cascode headroom from a triode replica
+  A replica stack whose lower device ran in triode under the cascode gate gave a headroom that grew with
+  the overdrive, 0.295, 0.421 and 0.558 V at idle at slow, tt and fast. Under a steady 250 uA stage 1's
+  cascode was then 93 mV in triode at tt and 172 mV at fast, worse than the I R drop it replaced (0.144,
+  0.241 and 0.361 V). The cascode gates now come from diodes of the sources' own type run at a raised
+  current density, so the headroom is a difference of two gate voltages that grows when cold (0.263, 0.372
+  and 0.498 V). At slow with a steady 250 uA every current source of stage 1 keeps VDSAT + 0.1 V (loops
+  bench operating point, schematic).
+
+Common-mode loops slowed by wider top sources
+  Widening the CMFB-controlled top sources at the old mirror ratio lowered the pole at their gates. In a
+  probe at fast and code 0, pm_cm1 fell from 75 to 56.4 deg and pm_cm2 from 48.5 to 40.8 deg. The CMFB
+  mirror ratio is now halved with a doubled CMFB tail, and stage 2's sense resistors carry 128 fF each,
+  which puts a zero near 31 MHz. The loops bench reads pm_cm2 73.1 deg at fast and 74.5 deg at tt.
+
+Comparator decisions racing the charge switch
+  The charge switch's gate came straight from the input inverter, and the comparator fired about 1 ns
+  after STROBE. The gate reached 90% only 0.24 ns (fast) to 0.68 ns (slow) before the comparator clock,
+  while the top of R_rep still shared its charge with the replica. fe_tune now drives that gate itself and
+  clocks the comparator only after a detector has seen the switch off, plus a delay, so the margin is
+  2.9 ns at fast and 6.8 ns at slow. The whole-chain trim search gives the same code at 0.05 and 0.1 ns
+  steps at fast.
+
+Comparator offset from its latch
+  Widening the comparator's input pair from 4/0.5 through 8/1 to 16/1 took its offset sigma at slow only
+  from 5.2 to 3.9 to 3.4 mV (30 fixed-seed samples of the comparator alone). The 1/0.15 and 2/0.15 latch
+  devices set it. With the latch at 2/0.5 and 4/0.5 and the pair at 8/1 the sigma is 2.0 mV. A 16/1 pair
+  was not kept, because with a 1 pF threshold node its kickback pulled the threshold down by 78 mV at
+  fast, reversed the input during regeneration and moved the trip by about one step. The threshold node
+  now carries 2 pF.
+
+Short step at the arrays' middle code
+  The MIM model widens each plate by a fixed edge, so a small plate holds more per nominal area than a
+  large one. With one plate per bit the small bits were up to 9% heavy and the step from code 15 to 16
+  was short, 1.44% on C_f2 at tt in the trim bench against 2.2% nominal. Every array is now built from
+  equal unit plates, 31 for the fixed part and 1 to 16 for the bits.
+
