@@ -43,7 +43,7 @@ XMPS OUTPRE PG VDD VDD sky130_fd_pr__pfet_01v8 w=8.4 l=0.5 m=9 ad=2.44 as=2.44 p
 * RT, 6.5 kOhm drawn, so a steady 250 uA at slow leaves the common-gate device above IN
 XRT VDD OUTPRE VSS sky130_fd_pr__res_high_po w=1.41 l=27.4
 
-* CT, 11.3 pF at code 15.5 (1.05 cnom); fixed part to VDD, bits switched at VSS
+* CT, 10.8 pF at code 15.5 (1.05 cnom); fixed part to VDD, bits switched at VSS
 XCT OUTPRE VDD C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac_gnd cnom=10.33p
 
 * replica for REFPRE

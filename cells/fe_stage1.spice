@@ -9,7 +9,7 @@ XRINN INN SP VSS sky130_fd_pr__res_high_po w=1.41 l=11.801
 * R_f1 3.6k, gain 1.2
 XRFP SN OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=14.4022
 XRFN SP OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=14.4022
-* C_f1 array, 3.94 pF at code 15.5, so R_f1 C_f1 is about 14.2 ns
+* C_f1 array, 3.80 pF at code 15.5, so R_f1 C_f1 is about 13.7 ns
 XCFP OUTP SN C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac_hi cnom=3.62p
 XCFN OUTN SP C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac_hi cnom=3.62p
 

@@ -5,7 +5,7 @@
 * R_f2 15.5k against R_d 2.5k in fe_cr
 XRFP SN OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=66.07
 XRFN SP OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=66.07
-* C_f2 array, 0.91 pF at code 15.5, so R_f2 C_f2 is about 14.1 ns
+* C_f2 array, 0.88 pF at code 15.5, so R_f2 C_f2 is about 13.6 ns
 XCFP OUTP SN C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac cnom=0.834p
 XCFN OUTN SP C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac cnom=0.834p
 
