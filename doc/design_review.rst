@@ -95,3 +95,108 @@ carries and the bench or test that covers it.
        code and reports the smallest margin. A steady current moves OUTPRE further than a triangle of the
        same peak, so this is the harder case.
      - loops bench, row pm_rgc
+
+Review of the first landing
+---------------------------
+
+The first whole chain was read device by device and probed at every corner, and the revised plan was
+reviewed again by hand (cases L1 to L8 and A1 to A5). Each case below is a fault that the first landing's
+figures hid or explained. Figures are from the schematic, in the runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - At ss, 1.62 V and -40 C the C_c and C_f2 trim bits, the C_f1 bits, every reset switch and the NG
+       bypass sat near mid-rail on the substrate, where neither half of a transmission gate conducts. The
+       trim moved two of the four time constants and reset did nothing at slow.
+     - trim and reset dead at slow
+     - Every mid-rail switch sits in its own well tied to one terminal or to the level it works at, so it
+       has no body effect: NMOS at stage 2's virtual ground (C_c, C_f2, about 10 kOhm um at slow), PMOS at
+       stage 1's virtual ground (C_f1), well-tied transmission gates for the resets, an NMOS tied to NB for
+       the NG bypass. CT and the replica switch at VSS. No charge pump or clock pin is needed, so the
+       benches that run an operating point (loops, noise, trim) see the switches as they are.
+     - rows trim_step_min, trim_step_max and reset_hold at every corner; with the first landing's cells the
+       reset bench reads 231 mV at slow
+   * - L2
+     - Cascode gates set by an I R drop follow the reference current, which falls to 0.65 of nominal at
+       slow. Both OTAs' top sources went 50 to 70 mV into triode during a full-scale pulse.
+     - about half the INL at slow
+     - Cascode gates from diodes of the sources' own type at a raised density, so the headroom is a
+       difference of gate voltages that grows when cold. The loops bench breaks stage 1 at a steady 0, 125
+       and 250 uA and stage 2 at idle and with its outputs 0.3 V apart.
+     - loops and linearity benches at every corner
+   * - L3
+     - The preamplifier's stack needed 1.77 V at slow, so the common-gate device and the booster load left
+       saturation at the 250 uA peak and the RGC loop had no crossover.
+     - linearity and pm_rgc at slow
+     - Booster of L = 0.5 in its own p-well, forward biased by 0.14 VDD, so IN sits near 0.58 V at slow.
+       Common-gate device in weak inversion, RT of 6.5 kOhm and a replica divider for REFPRE.
+     - row booster_headroom (headroom bench), row pm_rgc
+   * - L4
+     - ENI at fast is the sum of many terms, none large, and the gain falls 13% from tt to fast.
+     - eni at fast
+     - The preamplifier's levers in order of yield, each attempt recorded in the failure notes.
+     - noise bench at every corner, figures by block
+   * - L5
+     - The trim range was spent at fast, the comparator's offset was a third of a step, and the charge
+       switch opened only 0.24 ns before the comparator fired.
+     - peaking time on real parts at fast
+     - The comparator fires only after a detector sees the charge switch off (2.9 ns of margin at fast),
+       its offset is 2.0 mV sigma, and the arrays are built of equal unit plates. The calibrated codes are
+       4, 14 and 29 at slow, tt and fast.
+     - row peaking_time_samples (10 mismatch samples at slow and at fast, the sequencer acting), trim rows
+   * - L6
+     - The wake bench saw only the output, where stage 2's gain and the C-R hide drift at OUTPRE and
+       REFPRE, and read OUTPRE's idle level after READY.
+     - READY with a preamplifier still settling
+     - The wake bench reads OUTPRE and REFPRE at READY against their final levels, and OUTPRE's idle level
+       at READY. The pulse bench sends a charge 170 ns after READY and again 1 us later.
+     - rows ready_outpre, ready_refpre, outpre_idle, ready_pulse
+   * - L7
+     - Comments stated R_f2, CT and the shaper time constants at their planned values, not as built.
+     - wrong values carried into noise budgets and layout
+     - Every size comment now gives the value as built.
+     - reading of the cells
+   * - L8
+     - Stage 2's common-mode loop had 49.7 deg at fast and 54.6 deg at tt before any layout.
+     - pm_cm2
+     - Halved CMFB mirror ratio with a doubled CMFB tail, and 128 fF across each sense resistor.
+     - loops bench at every corner, row pm_cm2
+   * - A1
+     - A C_c bit of two series plates with the middle switched to VSS leaves a plate on the coupling node,
+       so the C-R's time constant falls as the code rises.
+     - peaking time and full scale
+     - C_c and C_f2 bits are single plates switched at stage 2's virtual ground. Series plates were tried
+       for C_f1 as the plan allowed and cost 3 ns of peaking time at slow, because the excluded plates
+       loaded stage 1, so C_f1 has single plates switched by PMOS at its own virtual ground.
+     - trim rows, pulse bench
+   * - A2
+     - The slow corner's 44.1 ns was measured with two time constants short.
+     - peaking time at slow
+     - With working switches the pulse bench read 47.2 ns at slow. The shaper's time constants were then
+       shortened so that slow and fast sit about the middle of the row.
+     - row peaking_time, row peaking_time_samples
+   * - A3
+     - The booster branch needed about 1.65 V at slow, its load in triode at 250 uA.
+     - pm_rgc and linearity at slow
+     - See L3.
+     - row booster_headroom
+   * - A4
+     - A steady 250 uA never moves stage 2, which the C-R shields, so its loops were not measured under
+       signal.
+     - pm_cm2 and pm_dm2 unverified under signal
+     - The loops bench pushes a DC current through stage 2's summing nodes that holds each output 0.3 V
+       from VCM.
+     - loops bench, rows pm_cm2 and pm_dm2
+   * - A5
+     - No row failed on a dead trim bit or reset switch.
+     - trim and reset unguarded
+     - A trim-step row and a reset row of our own, each shown to fail with the first landing's switches.
+     - rows trim_step_min, trim_step_max, reset_hold
