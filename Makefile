@@ -43,11 +43,12 @@ $(BUILD)/crossings/%.txt: | seq
 	@mkdir -p $(dir $@)
 	@# a missed row or a failed run is recorded with its exit status, and the other runs go on
 	signoff sim benches/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
-		--out $(BUILD)/crossings/run.$* > $@.part 2>&1; echo "exit status $$?" >> $@.part; mv $@.part $@
+		--samples 0 --out $(BUILD)/crossings/run.$* > $@.part 2>&1; echo "exit status $$?" >> $@.part; mv $@.part $@
 
-# what CI runs: the tests, then the whole sign-off
+# what CI runs: the tests, then the whole sign-off of each configuration
 check: test
 	signoff run signoff/frontend.toml
+	signoff run signoff/stage1.toml
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

@@ -1,0 +1,104 @@
+* stage1_loops: phase margin of stage 1's differential and common-mode loops, on the block alone
+.param code=16 vin_cm1=0 iin_cm1=0 vin_dm1=0 iin_dm1=0
+
+Vdd vdd 0 {vdd}
+
+* bias, common mode and code lines from the macro's own blocks, awake and out of reset
+XIN vdd 0 0 0 0 0 0 code0 code1 code2 code3 code4 pdi pdbi rste rsteb calrst calgo calgob strobe strobeb
++ c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b fe_inbuf
+XBIAS vdd 0 pdi pdbi ib_pre ib_s1 ib_s2 vcm vcm1 fe_bias
+VC0S code0 0 {vdd*(floor(code/1)%2)}
+VC1S code1 0 {vdd*(floor(code/2)%2)}
+VC2S code2 0 {vdd*(floor(code/4)%2)}
+VC3S code3 0 {vdd*(floor(code/8)%2)}
+VC4S code4 0 {vdd*(floor(code/16)%2)}
+
+* source: the preamplifier's output impedances at OUTPRE's idle level, RT || CT on one side and the
+* REFPRE replica's divider and filter on the other
+VPRE pre 0 {vdd - 0.25}
+XRT pre inp 0 sky130_fd_pr__res_high_po w=1.41 l=27.4
+XCT inp vdd sky130_fd_pr__cap_mim_m3_1 w=73.5 l=73.5
+XRTR pre inn 0 sky130_fd_pr__res_high_po w=1.41 l=15.2
+XCR inn vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=20
+
+Xdut vdd 0 inp inn outp outn ib_s1 vcm1 rste rsteb c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b
++ sp sn spg sng cmo cmg fe_stage1
+
+* load: R_d and C_c at about mid-code into stage 2's virtual ground, held at VCM
+XRDP outp xp 0 sky130_fd_pr__res_high_po w=1.41 l=9.6333
+XRDN outn xn 0 sky130_fd_pr__res_high_po w=1.41 l=9.6333
+XCCP xp vg sky130_fd_pr__cap_mim_m3_1 w=52.3 l=52.3
+XCCN xn vg sky130_fd_pr__cap_mim_m3_1 w=52.3 l=52.3
+VVG vg vcm 0
+
+* break points: series voltage and shunt current injection at the gate side of each loop
+VZCM1 cmg cmo dc 0 ac {vin_cm1}
+IZCM1 0 cmg dc 0 ac {iin_cm1}
+VZP1 spg sp dc 0 ac {vin_dm1/2}
+VZN1 sng sn dc 0 ac {vin_dm1/2} 180
+IZP1 0 spg dc 0 ac {iin_dm1/2}
+IZN1 0 sng dc 0 ac {iin_dm1/2} 180
+VZNONE none 0 0
+
+.control
+let pm_min = 180
+foreach codev 0 16 31
+  foreach loop cm1 dm1
+    set drvn = none
+    set gaten = none
+    set srcn = vznone
+    strcmp differs $loop cm1
+    if $differs = 0
+      set drvp = cmo
+      set gatep = cmg
+      set srcp = vzcm1
+    else
+      set drvp = sp
+      set drvn = sn
+      set gatep = spg
+      set gaten = sng
+      set srcp = vzp1
+      set srcn = vzn1
+    end
+    alterparam code = $codev
+
+    * voltage injection
+    alterparam vin_$loop = 1
+    reset
+    ac dec 40 1k 10g
+    let tv = -(v($drvp) - v($drvn))/(v($gatep) - v($gaten))
+    set vplot = $curplot
+    alterparam vin_$loop = 0
+
+    * current injection
+    alterparam iin_$loop = 1
+    reset
+    ac dec 40 1k 10g
+    alterparam iin_$loop = 0
+    let ti = (i($srcp) - i($srcn))/(1 - i($srcp) + i($srcn))
+    let tv = {$vplot}.tv
+    let t = (tv*ti - 1)/(tv + ti + 2)
+    let mag = db(t)
+    let ph = 180/pi*cph(t)
+    * a loop whose gain never reaches 1 has no margin to show, and is reported as 0 degrees
+    let f_cross = -1
+    let ph_cross = -180
+    meas ac f_cross when mag=0 fall=1
+    meas ac ph_cross find ph when mag=0 fall=1
+    let pm = 180 + ph_cross
+    if f_cross lt 0
+      let pm = 0
+    end
+    let fc_mhz = f_cross/1e6
+    echo "loop $loop at code $codev: crossover $&fc_mhz MHz, margin $&pm deg"
+    if pm lt const.pm_min
+      let const.pm_min = pm
+    end
+    destroy $vplot
+    destroy $curplot
+  end
+end
+setplot const
+echo "pm_min_deg = $&pm_min"
+.endc
+.end
