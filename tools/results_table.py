@@ -20,8 +20,10 @@ def load_rows(root: Path) -> list[dict]:
 
 
 def worst(row: dict, values: list[float]) -> str:
+    if "samples" in row and row.get("statistic") == "mean":
+        return f"{sum(values) / len(values):.4g} (mean of {len(values)} samples)"
     if "samples" in row:
-        return f"{sum(values) / len(values):.4g} (mean of {row['samples']} samples)"
+        return f"{min(values):.4g} to {max(values):.4g} ({len(values)} samples)"
     if "max" in row and "min" not in row:
         return f"{max(values):.4g}"
     if "min" in row and "max" not in row:
