@@ -33,14 +33,15 @@ XMNNB NBIASD NBIASD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd
 XRNF NBIASD NBIAS VSS sky130_fd_pr__res_high_po w=0.35 l=25.8635
 * cascode gates
 * Each gate is the VGS of a diode of the current source's own type and L, run from the unit
-* current at a higher density, so the headroom below the cascode is a VGS difference that grows
-* when cold, where an I R drop would shrink with the reference current. The top sources get 4.4x
-* their density, the sinks a 0.7/2 diode. At ss, 1.62 V, -40 C with a steady 250 uA every source
-* stays VDSAT + 0.1 V or more out of triode.
+* current at a higher density, so the headroom below the cascode is a VGS difference that follows
+* the reference current, where an I R drop would shrink with it when cold. The top sources get 2.6x
+* their density, the sinks a 0.7/2 diode. A higher density for the top sources would starve the PMOS
+* cascodes at ff and 85 C. With a steady 250 uA every source and cascode keeps 65 mV or more above
+* VDSAT at every corner (top sources 73 mV at ss, PMOS cascodes 66 mV at ff).
 XMPVN VBN IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMNVD VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=2 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XMNVP VBP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPVD VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMPVD VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.5 ad=1.044 as=1.044 pd=7.78 ps=7.78
 
 * input pair, 960/0.15 in weak inversion, 440 uA each for a gm of 10.2 mS
 XMINP FOLDN SPG TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 m=48 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -55,7 +56,7 @@ XMTOPN FOLDN IB VDD VDD sky130_fd_pr__pfet_01v8 w=47 l=0.5 m=8 ad=13.63 as=13.63
 * VDSAT as the fixed ones
 XMTOPCP FOLDP CMG VDD VDD sky130_fd_pr__pfet_01v8 w=280 l=0.5 ad=81.2 as=81.2 pd=560.58 ps=560.58
 XMTOPCN FOLDN CMG VDD VDD sky130_fd_pr__pfet_01v8 w=280 l=0.5 ad=81.2 as=81.2 pd=560.58 ps=560.58
-* PMOS cascodes, about 200 uA idle and twice that at full scale; short L keeps the folding pole
+* PMOS cascodes, about 195 uA idle and twice that at full scale; short L keeps the folding pole
 * high, and the width holds VDSAT down at the peak
 XMPCP OUTP VBP FOLDP VDD sky130_fd_pr__pfet_01v8 w=216 l=0.15 ad=62.64 as=62.64 pd=432.58 ps=432.58
 XMPCN OUTN VBP FOLDN VDD sky130_fd_pr__pfet_01v8 w=216 l=0.15 ad=62.64 as=62.64 pd=432.58 ps=432.58

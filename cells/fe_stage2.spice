@@ -37,20 +37,22 @@ XMINN FOLDP SNG TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 m=15 ad=5.8 as=5.8 
 * tail, 44 x unit, 415 uA
 XMTAIL TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=22 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* top sources, 22 x unit, about 195 uA of the 350 uA needed
-XMTOPP FOLDP IB VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=0.5 m=8 ad=6.38 as=6.38 pd=44.58 ps=44.58
-XMTOPN FOLDN IB VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=0.5 m=8 ad=6.38 as=6.38 pd=44.58 ps=44.58
-* CMFB-controlled top sources, 4.4 x the CMFB diode, about 160 uA at balance
+* top sources, 30 x unit, about 265 uA of the 420 uA needed
+XMTOPP FOLDP IB VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 m=8 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMTOPN FOLDN IB VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 m=8 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* CMFB-controlled top sources, 4.4 x the CMFB diode, about 155 uA at balance
 XMTOPCP FOLDP CMG VDD VDD sky130_fd_pr__pfet_01v8 w=70 l=0.5 ad=20.3 as=20.3 pd=140.58 ps=140.58
 XMTOPCN FOLDN CMG VDD VDD sky130_fd_pr__pfet_01v8 w=70 l=0.5 ad=20.3 as=20.3 pd=140.58 ps=140.58
-* PMOS cascodes, 145 uA
-XMPCP OUTP VBP FOLDP VDD sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMPCN OUTN VBP FOLDN VDD sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
-* NMOS cascodes and sinks, 15 x unit, 145 uA each
-XMNCP OUTP VBN SINKP VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XMNCN OUTN VBN SINKN VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XMSINKP SINKP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=150 l=0.5 ad=43.5 as=43.5 pd=300.58 ps=300.58
-XMSINKN SINKN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=150 l=0.5 ad=43.5 as=43.5 pd=300.58 ps=300.58
+* PMOS cascodes, 212 uA
+XMPCP OUTP VBP FOLDP VDD sky130_fd_pr__pfet_01v8 w=90 l=0.15 ad=26.1 as=26.1 pd=180.58 ps=180.58
+XMPCN OUTN VBP FOLDN VDD sky130_fd_pr__pfet_01v8 w=90 l=0.15 ad=26.1 as=26.1 pd=180.58 ps=180.58
+* NMOS cascodes and sinks, 22 x unit, 212 uA each. The branch current is the most the falling output
+* can sink, and the steepest edge of a full-scale pulse needs about 115 uA there (12 pF of XCD per side
+* for the differential signal, the ADC load, C_f2 and R_f2). At ss and -40 C the branch idles at 128 uA.
+XMNCP OUTP VBN SINKP VSS sky130_fd_pr__nfet_01v8 w=45 l=0.15 ad=13.05 as=13.05 pd=90.58 ps=90.58
+XMNCN OUTN VBN SINKN VSS sky130_fd_pr__nfet_01v8 w=45 l=0.15 ad=13.05 as=13.05 pd=90.58 ps=90.58
+XMSINKP SINKP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=220 l=0.5 ad=63.8 as=63.8 pd=440.58 ps=440.58
+XMSINKN SINKN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=220 l=0.5 ad=63.8 as=63.8 pd=440.58 ps=440.58
 * 6 pF across the outputs puts the differential loop crossover near 12 to 21 MHz, which holds the closed-loop noise bandwidth down
 XCD1 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=27.2361 l=27.2361
 XCD2 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=27.2361 l=27.2361
