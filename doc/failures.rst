@@ -153,3 +153,57 @@ Short step at the arrays' middle code
   was short, 1.44% on C_f2 at tt in the trim bench against 2.2% nominal. Every array is now built from
   equal unit plates, 31 for the fixed part and 1 to 16 for the bits.
 
+Preamplifier stack with a steady 250 uA at slow
+  A wider booster with L = 0.5 brought IN to 0.638 V at ss, 1.62 V and -40 C, but with a steady 250 uA
+  OUTPRE still fell to 0.563 V and pulled IN below the booster's VGS, so the RGC loop gain was -63 dB
+  (probe of the loops bench's RGC case). A steady current moves OUTPRE by its DC transresistance, about
+  3.2 kOhm, because stage 1's summing nodes follow OUTPRE. Forward biasing the booster's p-well by 0.23 V
+  brought IN to 0.584 V and the loop gain to -34 dB. With RT at 6.5 kOhm and OUTPRE idling 0.26 V below
+  VDD, the RGC loop holds 74 deg or more at every code and current at slow (loops bench).
+
+Stiffer REFPRE replica
+  A replica divider with half of RT's resistance was meant to cut how far a steady input moves OUTPRE
+  against REFPRE. It gained under 10 mV at 125 uA at slow (probe), because stage 1's summing nodes
+  follow OUTPRE itself. The divider stays, because it removed the replica's sink and common-gate device
+  and their noise.
+
+Sensor charged in power-down
+  The 600 um common-gate device leaks enough with its gate low to charge IN to 1.54 V in power-down at
+  slow. The sink then took about 7 us to pull IN back after wake-up, and the preamplifier stayed dead that
+  long. The wake bench still passed (a dead chain has a flat baseline), but the linearity post failed with
+  no positive excursion. IN is now held low in power-down, and the RGC starts within 0.6 us.
+
+Gate lines held by a second diode in reset
+  Holding each gate line in reset with a second diode at 4 to 20 times the bias current, together with a
+  200 kOhm, 5 pF filter and a booster load of L = 1, left PG over 3 us from its level. The wake bench read
+  t_wake 3480 ns and a 167 mV baseline at READY at slow. The rail switches also degenerated the
+  weak-inversion mirror (29.8 uA instead of 64.7 uA), so NG was held 80 mV low. The lines went back to
+  bypass switches, the NG one in its own p-well tied to NB, and the booster load back to L = 0.5.
+
+ENI at fast, first attempt of this landing
+  The noise bench read 119.5 nA at fast before this landing's preamplifier. A booster of L = 0.5
+  (29.1 nA, from 40.6), a sink of 60 uA (16.7 nA, from 25.5), a PMOS source of 86 uA (20.3 nA, from 26.0)
+  and a divider replica (about 13 nA, from 28) brought it to 117.0 nA. The PG filter resistor rose to
+  34.9 nA and became the largest preamplifier term, and RT's 16% cut costs 3.3% of gain. The shaper
+  blocks alone add up to about 96 nA at fast.
+
+Stage 2 slewing at the slow corner
+  At ss, 1.62 V and -40 C stage 2's output branch idled at 87 uA, while the steepest edge of a full-scale
+  pulse needs about 115 uA of sink current per side (12 pF of output capacitance per side for the
+  differential signal, the ADC load, C_f2 and R_f2). The falling side's PMOS cascode current reached
+  0 uA during a 250 uA triangle, and the linearity bench read 3.20% at slow. The branch now idles at
+  212 uA at tt and 128 uA at slow, and the cascode current bottoms at 31 uA.
+
+Stage 1's PMOS cascode in triode when hot
+  The cascode gate diode ran at five times the top sources' density and VCM1 was 0.61 VDD. With a steady
+  250 uA the PMOS cascode sat 6 mV above VDSAT at tt and 54 mV in triode at ff, 1.98 V, 85 C. The diode
+  is now at 2.6 times the density and VCM1 is 0.58 VDD, and every stage 1 source and cascode keeps 66 mV
+  or more above VDSAT at every corner (operating points with a steady 250 uA). The reset bench's spread
+  at slow rose from 14.1 to 22.5 mV, because stage 1's output reset conducts less at the lower VCM1.
+
+Stage 2 noise with a larger output branch
+  Raising stage 2's output branch to 1.47 times at the sinks' old density raised eni_stage2_na from 56.99
+  to 59.93 nA at fast, because the sinks' noise current grows with their gm. A separate sink bias at 2.6
+  times the density kept the gm, but it put stage 2's output common mode 50 mV below VCM at slow, so it was
+  not kept.
+
