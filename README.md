@@ -11,12 +11,17 @@ integration, follow it, with a C-R differentiator between them. A self-biased re
 every block. A small SystemVerilog sequencer finds the time-constant trim code at every wake-up, holds the
 chain in reset while the bias settles and then raises READY.
 
+Every static switch that sits near mid-rail (the trim bits at the shaper stages' virtual grounds, the
+reset switches, the bias-line bypass) is placed in its own well tied to one of its terminals or to the
+level it works at. Without body effect it conducts at ss, 1.62 V and -40 C, where a transmission gate on
+the substrate is off, so the trim and the reset need no charge pump and no clock inside the macro.
+
 ```
  sensor (I || 100 pF, 50 Ohm)
         |
         IN -> fe_preamp -> OUTPRE/REFPRE -> fe_stage1 -> fe_cr -> fe_stage2 -> OUTP/OUTN -> ADC (2 pF each)
-                RT || CT                     R, C x1.2     C-R      R, C x5
-              fe_bias: reference, start-up, power-down, VCM = VDD/2, VCM1 = about VDD - 0.7 V
+                RT || CT                     R, C x1.2     C-R      R, C x6.2
+              fe_bias: reference, start-up, power-down, VCM = VDD/2, VCM1 = 0.58 VDD
               fe_tune: replica RC and comparator -> CMP
               fe_inbuf: the macro's own input inverters for PD, RST, CAL_*, CODE[4:0]
  fe_seq (logic): clk, rst_n, PD, CMP -> RST, CAL_RST, CAL_GO, CAL_STROBE, CODE[4:0], READY
@@ -73,7 +78,8 @@ list in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make typical` | runs every bench of the chain once at the typical corner and prints its figures |
-| `make check` | the tests as CI runs them: the Python and sequencer tests, then `signoff run signoff/frontend.toml` |
+| `make check` | the tests as CI runs them: the Python and sequencer tests, then `signoff run` on `signoff/frontend.toml` and `signoff/stage1.toml` |
+| `make -j4 crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (`benches/crossings.toml`), recorded in `doc/crossings.rst` |
 
 `bash .ci/run` installs what the project uses and then runs `make check`.
 
@@ -83,7 +89,7 @@ list in `signoff/pending`.
 |---|---|
 | `cells/` | one SPICE subcircuit per block, and `fe_top` with `fe_chain` above them |
 | `rtl/` | the sequencer `fe_seq.sv` and its d_cosim wrapper |
-| `benches/` | ngspice decks, one per row group, and their shared parts in `benches/inc/` |
+| `benches/` | ngspice decks, one per row group, their shared parts in `benches/inc/` (the stimulus times in `stimulus.inc` are read by the decks and by `femeas.post`), and the crossing corners |
 | `femeas/` | raw-file reading and the peak, peaking-time, linearity and noise measurements |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest and Icarus tests, test inputs we write (`cases/`) and planted faults (`faults/`) |
