@@ -10,17 +10,26 @@ XMND NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.
 
 * gate-line filters
 * The sources and sinks multiply the reference's noise, and the replica cannot cancel it, so both
-* lines are low-passed (about 0.4 MHz for PG with its gate load, 1.3 MHz for NG). Reset closes a
-* bypass across each resistor, and the 10 uA diode then slews the whole line, so the capacitors stay
-* near 1 pF.
-XRFP IB PG VSS sky130_fd_pr__res_high_po w=0.35 l=100
-XCFP PG VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* lines are low-passed. Reset closes a bypass across each resistor, and the diodes then slew the
+* whole line. The capacitors are MOS gates at the line's own overdrive, which hold three to four
+* times the capacitance of a MIM plate for the charge that the diodes have to move at wake-up.
+* L = 2 keeps each capacitor's channel RC near 1 ns.
+* 186 kOhm and 3.4 pF of PMOS gate (3.35 pF at fast, 3.49 at slow)
+XRFP IB PG VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XCFPM VDD PG VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 m=30 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* PG sits at 0.44 V at slow, where the NMOS conducts (780 Ohm), and at 0.96 V at fast, where the
+* PMOS helps (1.4 and 6.7 kOhm). Their charges at RST release partly cancel.
 XMBYP IB RSTE PG VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRFN NB NG VSS sky130_fd_pr__res_high_po w=0.35 l=100
-XCFN NG VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XMBYPP IB RSTEB PG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 186 kOhm and 1.2 pF of NMOS gate; a larger capacitor leaves NG short of NB at RST release at slow,
+* because the 1/2 diode has only about 35 uS
+XRFN NB NG VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XCFNM VSS NG VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * NG sits near 0.93 V at ss and -40 C, where no switch on the substrate conducts, so this one sits in
-* its own p-well tied to NB
+* its own p-well tied to NB (9.5 kOhm there)
 XMBYN NB RSTE NG NB sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* half-size dummy, which takes back most of the switch's charge at RST release
+XMBYND NG RSTEB NG NB sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMRI RSTEB RSTE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRIN RSTEB RSTE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
