@@ -5,8 +5,9 @@
 * bias from fe_bias (10 uA sunk from IB)
 XMPD IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPN NB PG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 1/2 at 0.38 V overdrive, so the sinks that mirror it have a low gm and little noise
-XMND NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W/L of 1/2 at 0.38 V overdrive, so the sinks that mirror it have a low gm and little noise; L = 4
+* matches the sink
+XMND NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * gate-line filters
 * The sources and sinks multiply the reference's noise, and the replica cannot cancel it, so both
@@ -14,18 +15,18 @@ XMND NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.
 * whole line. The capacitors are MOS gates at the line's own overdrive, which hold three to four
 * times the capacitance of a MIM plate for the charge that the diodes have to move at wake-up.
 * L = 2 keeps each capacitor's channel RC near 1 ns.
-* 186 kOhm and 3.4 pF of PMOS gate (3.35 pF at fast, 3.49 at slow)
-XRFP IB PG VSS sky130_fd_pr__res_high_po w=0.35 l=200
+* 279 kOhm and 3.4 pF of PMOS gate (3.35 pF at fast, 3.49 at slow)
+XRFP IB PG VSS sky130_fd_pr__res_high_po w=0.35 l=300
 XCFPM VDD PG VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 m=30 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * PG sits at 0.44 V at slow, where the NMOS conducts (780 Ohm), and at 0.96 V at fast, where the
 * PMOS helps (1.4 and 6.7 kOhm). Their charges at RST release partly cancel.
 XMBYP IB RSTE PG VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBYPP IB RSTEB PG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 186 kOhm and 1.2 pF of NMOS gate; a larger capacitor leaves NG short of NB at RST release at slow,
+* 279 kOhm and 1.2 pF of NMOS gate; a larger capacitor leaves NG short of NB at RST release at slow,
 * because the 1/2 diode has only about 35 uS
-XRFN NB NG VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XRFN NB NG VSS sky130_fd_pr__res_high_po w=0.35 l=300
 XCFNM VSS NG VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* NG sits near 0.93 V at ss and -40 C, where no switch on the substrate conducts, so this one sits in
+* NG sits near 0.90 V at ss and -40 C, where no switch on the substrate conducts, so this one sits in
 * its own p-well tied to NB (9.5 kOhm there)
 XMBYN NB RSTE NG NB sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * half-size dummy, which takes back most of the switch's charge at RST release
@@ -43,8 +44,9 @@ XMBL BO PG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=50 ad=2.32 as=2.32 pd=16.
 * wide, so it stays in weak inversion up to its quiescent current plus 250 uA
 XMCG OUTPRE CGG IN IN sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=60 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* quiescent sink at IN, 60 uA, which is also the common-gate device's idle current
-XMNS IN NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* quiescent sink at IN, 60 uA, which is also the common-gate device's idle current; 4/4 rather than
+* 2/2 for a quarter of the flicker noise power
+XMNS IN NG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PMOS source at OUTPRE, about 86 uA, so OUTPRE idles 0.23 to 0.26 V below VDD over the corners
 XMPS OUTPRE PG VDD VDD sky130_fd_pr__pfet_01v8 w=8.4 l=0.5 m=9 ad=2.44 as=2.44 pd=17.38 ps=17.38
