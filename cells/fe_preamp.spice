@@ -35,10 +35,12 @@ XMRI RSTEB RSTE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.
 XMRIN RSTEB RSTE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * booster
-* L = 0.5 for flicker noise and gain; wide, so its VGS and with it IN stay near 0.58 V at slow
-XMB BO IN VSS BB sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=192 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 50 times the bias diode, 0.5 mA; L stays 0.5, so the gate line can slew in reset
-XMBL BO PG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=50 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* L = 0.5 for flicker noise and gain; wide, so its VGS and with it IN stay near 0.58 V at slow.
+* 0.75 mA, because its channel noise referred to IN and that of its load lead the preamplifier's
+* share of the ENI at fast (33.5 and 18.5 nA rms at 0.5 mA).
+XMB BO IN VSS BB sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=288 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 75 times the bias diode, 0.75 mA; L stays 0.5, so the gate line can slew in reset
+XMBL BO PG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=75 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * common-gate device
 * wide, so it stays in weak inversion up to its quiescent current plus 250 uA
