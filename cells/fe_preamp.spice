@@ -12,9 +12,9 @@ XMND NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.
 * gate-line filters
 * The sources and sinks multiply the reference's noise, and the replica cannot cancel it, so both
 * lines are low-passed. Reset closes a bypass across each resistor, and the diodes then slew the
-* whole line. The capacitors are MOS gates at the line's own overdrive, which hold three to four
-* times the capacitance of a MIM plate for the charge that the diodes have to move at wake-up.
-* L = 2 keeps each capacitor's channel RC near 1 ns.
+* whole line. The capacitors are MOS gates at the line's own overdrive, which give about twice the
+* capacitance of a MIM plate for the charge that the diodes have to move at wake-up (1.9 pC for
+* 3.5 pF on PG at slow). L = 2 keeps each capacitor's channel RC near 1 ns.
 * 279 kOhm and 3.4 pF of PMOS gate (3.35 pF at fast, 3.49 at slow)
 XRFP IB PG VSS sky130_fd_pr__res_high_po w=0.35 l=300
 XCFPM VDD PG VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 m=30 ad=2.9 as=2.9 pd=20.58 ps=20.58
