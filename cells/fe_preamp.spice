@@ -5,37 +5,50 @@
 * bias from fe_bias (10 uA sunk from IB)
 XMPD IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPN NB PG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 1/2 at 0.38 V overdrive, so the sinks that mirror it have a low gm and little noise
-XMND NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W/L of 1/2 at 0.38 V overdrive, so the sinks that mirror it have a low gm and little noise; L = 4
+* matches the sink
+XMND NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * gate-line filters
 * The sources and sinks multiply the reference's noise, and the replica cannot cancel it, so both
-* lines are low-passed (about 0.4 MHz for PG with its gate load, 1.3 MHz for NG). Reset closes a
-* bypass across each resistor, and the 10 uA diode then slews the whole line, so the capacitors stay
-* near 1 pF.
-XRFP IB PG VSS sky130_fd_pr__res_high_po w=0.35 l=100
-XCFP PG VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* lines are low-passed. Reset closes a bypass across each resistor, and the diodes then slew the
+* whole line. The capacitors are MOS gates at the line's own overdrive, which give about twice the
+* capacitance of a MIM plate for the charge that the diodes have to move at wake-up (1.9 pC for
+* 3.5 pF on PG at slow). L = 2 keeps each capacitor's channel RC near 1 ns.
+* 279 kOhm and 3.4 pF of PMOS gate (3.35 pF at fast, 3.49 at slow)
+XRFP IB PG VSS sky130_fd_pr__res_high_po w=0.35 l=300
+XCFPM VDD PG VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 m=30 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* PG sits at 0.44 V at slow, where the NMOS conducts (780 Ohm), and at 0.96 V at fast, where the
+* PMOS helps (1.4 and 6.7 kOhm). Their charges at RST release partly cancel.
 XMBYP IB RSTE PG VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRFN NB NG VSS sky130_fd_pr__res_high_po w=0.35 l=100
-XCFN NG VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* NG sits near 0.93 V at ss and -40 C, where no switch on the substrate conducts, so this one sits in
-* its own p-well tied to NB
+XMBYPP IB RSTEB PG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 279 kOhm and 1.2 pF of NMOS gate; a larger capacitor leaves NG short of NB at RST release at slow,
+* because the 1/2 diode has only about 35 uS
+XRFN NB NG VSS sky130_fd_pr__res_high_po w=0.35 l=300
+XCFNM VSS NG VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* NG sits near 0.90 V at ss and -40 C, where no switch on the substrate conducts, so this one sits in
+* its own p-well tied to NB (9.5 kOhm there)
 XMBYN NB RSTE NG NB sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* half-size dummy, which takes back most of the switch's charge at RST release
+XMBYND NG RSTEB NG NB sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMRI RSTEB RSTE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRIN RSTEB RSTE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * booster
-* L = 0.5 for flicker noise and gain; wide, so its VGS and with it IN stay near 0.58 V at slow
-XMB BO IN VSS BB sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=192 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 50 times the bias diode, 0.5 mA; L stays 0.5, so the gate line can slew in reset
-XMBL BO PG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=50 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* L = 0.5 for flicker noise and gain; wide, so its VGS and with it IN stay near 0.58 V at slow.
+* 0.75 mA, because its channel noise referred to IN and that of its load lead the preamplifier's
+* share of the ENI at fast (33.5 and 18.5 nA rms at 0.5 mA).
+XMB BO IN VSS BB sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=288 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 75 times the bias diode, 0.75 mA; L stays 0.5, so the gate line can slew in reset
+XMBL BO PG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=75 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * common-gate device
 * wide, so it stays in weak inversion up to its quiescent current plus 250 uA
 XMCG OUTPRE CGG IN IN sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=60 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* quiescent sink at IN, 60 uA, which is also the common-gate device's idle current
-XMNS IN NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* quiescent sink at IN, 60 uA, which is also the common-gate device's idle current; 4/4 rather than
+* 2/2 for a quarter of the flicker noise power
+XMNS IN NG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PMOS source at OUTPRE, about 86 uA, so OUTPRE idles 0.23 to 0.26 V below VDD over the corners
 XMPS OUTPRE PG VDD VDD sky130_fd_pr__pfet_01v8 w=8.4 l=0.5 m=9 ad=2.44 as=2.44 pd=17.38 ps=17.38
