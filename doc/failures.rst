@@ -207,3 +207,29 @@ Stage 2 noise with a larger output branch
   times the density kept the gm, but it put stage 2's output common mode 50 mV below VCM at slow, so it was
   not kept.
 
+ENI at fast, second attempt of this landing
+  With the OTAs' second pass the noise bench read 121.5 nA at fast, with the PG filter resistor at
+  37.2 nA and the booster at 33.5 nA. MOS filter capacitors, a 186 kOhm PG resistor and a bypass of both
+  types brought it to 115.0 nA. Filtering NG the same way gave 113.4 nA, and 279 kOhm filter resistors
+  with a sink and NB diode of four times the area gave 112.3 nA. Resistors of 372 kOhm gave 110.1 nA
+  but a release time constant near 2 us, so they were not kept.
+
+ENI at fast, third attempt of this landing
+  Raising the booster and its load from 0.5 to 0.75 mA at the same density brought the noise bench to
+  110.2 nA at fast, 89.3 nA at tt and 72.1 nA at slow, with the preamplifier's share at 46.4 nA. In that
+  run the shaper blocks and the sensor alone give 99.3 nA (stage 1 61.0, C-R 46.7, stage 2 59.6, sensor
+  19.6) and the reference 11.8 nA, so the row cannot be met from the preamplifier with these shaper
+  impedance levels. The next lever is the shaper's own resistors, which the plan prices at about 0.25 mA
+  for halving R_d and R_f2.
+
+NG filter capacitor too large for its diode
+  A 3 pF NMOS capacitor on NG with 186 kOhm brought the NG line's noise to about 5 nA at fast, but left NG
+  37 mV short of its level at RST release at slow, because the NB diode has only about 35 uS. OUTPRE was
+  then 6.73 mV from its final level at READY (probe of the wake bench at slow). The capacitor is now
+  1.2 pF, and the wake bench reads 0.225 mV there.
+
+Charge from the NG bypass at release
+  The 10/0.15 NG bypass put a 4.1 mV step between NG and NB at RST release at slow, and OUTPRE moved by
+  about 7 mV and took several hundred nanoseconds to recover through the filter resistor. A half-size
+  dummy driven by RSTEB now takes back most of that charge, and the step is 1.3 mV.
+
