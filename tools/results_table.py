@@ -5,6 +5,7 @@ Usage: python3 tools/results_table.py build/signoff/frontend/spec/values.csv
 
 import collections
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -21,7 +22,7 @@ def load_rows(root: Path) -> list[dict]:
 
 def worst(row: dict, values: list[float]) -> str:
     if "samples" in row and row.get("statistic") == "mean":
-        return f"{sum(values) / len(values):.4g} (mean of {len(values)} samples)"
+        return f"{values[0]:.4g} (mean of {row['samples']} samples)"
     if "samples" in row:
         return f"{min(values):.4g} to {max(values):.4g} ({len(values)} samples)"
     if "max" in row and "min" not in row:
@@ -36,7 +37,8 @@ def main(values_path: str) -> None:
     values = collections.defaultdict(lambda: collections.defaultdict(list))
     with open(values_path, newline="") as handle:
         for record in csv.DictReader(handle):
-            corner = record["where"].split(",")[0].split("_sample")[0].strip()
+            # "tt", "slow, mean of 40 samples" or "fast sample 3"
+            corner = re.split(r"[ ,]", record["where"].strip())[0]
             values[record["row"]][corner].append(float(record["value"]))
     pending = (root / "signoff/pending").read_text()
 
