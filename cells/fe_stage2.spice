@@ -15,7 +15,7 @@ XMRON OUTP RSTE OUTN VCM sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40
 XMRSN SP RSTE SN VCM sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * bias, all mirrored from the IB diode (10 uA sunk by fe_bias)
-* unit devices carry 10 uA; NMOS at 1 uA/um so the tail saturates near 0.1 V
+* unit devices carry 10 uA; NMOS at 1 uA/um so the tails saturate near 0.1 V
 XMPIB IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPNB NBIASD IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMNNB NBIASD NBIASD VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -23,36 +23,54 @@ XMNNB NBIASD NBIASD VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=
 * impedances of OUTPRE and REFPRE also differentially, so 25k with the mirror gate capacitance
 * filters it near 2.5 MHz; a larger RC would stretch the bias settling past the wake-up budget
 XRNF NBIASD NBIAS VSS sky130_fd_pr__res_high_po w=0.35 l=25.8635
+* sink bias, a unit diode over 27.5 times the sinks' 300 Ohm (8.25k), so the degenerated sinks
+* mirror at the unit ratio; filtered as NBIAS
+XMPSB NSINKD IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNSD NSINKD NSINKD SRCD VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRSD SRCD VSS VSS sky130_fd_pr__res_high_po w=1.41 l=34.59
+XRSF NSINKD NSINK VSS sky130_fd_pr__res_high_po w=0.35 l=25.8635
 * cascode gates, from diodes of the sources' own type at a higher density as in fe_stage1
-* (the top sources at 8x), so the headroom grows when cold; every source stays VDSAT + 0.1 V
-* or more out of triode with the outputs 0.3 V either side of VCM at ss, 1.62 V, -40 C
+* (the top sources at 13x), so the headroom grows when cold; every source and cascode stays
+* VDSAT + 0.1 V or more out of triode during a full-scale pulse at ss, 1.62 V, -40 C
 XMPVN VBN IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMNVD VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=2 ad=0.203 as=0.203 pd=1.98 ps=1.98
+* VBN's diode sits on 8.25k, the same drop as under the sinks, so the sinks keep their drain voltage
+XMNVD VBN VBN SRCVB VSS sky130_fd_pr__nfet_01v8 w=0.7 l=2 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XRVB SRCVB VSS VSS sky130_fd_pr__res_high_po w=1.41 l=34.59
 XMNVP VBP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMPVD VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* VBP's diode is narrower than the unit, so the fold nodes idle lower and leave the top sources
+* room while the rising side's cascode carries up to twice its idle current
+XMPVD VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
-* input pair, 300/0.15, 205 uA each for 4.6 mS; wide for a low VGS at VCM = 0.81 V
-XMINP FOLDN SPG TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 m=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMINN FOLDP SNG TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 m=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* tail, 44 x unit, 415 uA
-XMTAIL TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=22 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* input pair, 300/0.15, wide for a low VGS at VCM = 0.81 V
+XMINP FOLDN SPG TAILP VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 m=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMINN FOLDP SNG TAILN VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 m=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* one tail per side, 32 x unit, 302 uA at tt, with R_deg 152 Ohm between the sources. The pair then
+* has about the transconductance of a single 415 uA tail, so the loop crossover and the noise
+* bandwidth set by XCD stay, but it stays linear further while a full-scale edge steers most of a
+* side's current. R_deg carries no DC, so it costs no headroom.
+XMTAILP TAILP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMTAILN TAILN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XRDEG TAILP TAILN VSS sky130_fd_pr__res_high_po w=5.73 l=1.4
 
-* top sources, 30 x unit, about 265 uA of the 420 uA needed
-XMTOPP FOLDP IB VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 m=8 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XMTOPN FOLDN IB VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 m=8 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* CMFB-controlled top sources, 4.4 x the CMFB diode, about 155 uA at balance
+* top sources, 48.75 x unit, 431 uA at tt
+XMTOPP FOLDP IB VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 m=13 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMTOPN FOLDN IB VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 m=13 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* CMFB-controlled top sources, 4.4 x the CMFB diode, about 140 uA at balance
 XMTOPCP FOLDP CMG VDD VDD sky130_fd_pr__pfet_01v8 w=70 l=0.5 ad=20.3 as=20.3 pd=140.58 ps=140.58
 XMTOPCN FOLDN CMG VDD VDD sky130_fd_pr__pfet_01v8 w=70 l=0.5 ad=20.3 as=20.3 pd=140.58 ps=140.58
-* PMOS cascodes, 212 uA
+* PMOS cascodes, 271 uA
 XMPCP OUTP VBP FOLDP VDD sky130_fd_pr__pfet_01v8 w=90 l=0.15 ad=26.1 as=26.1 pd=180.58 ps=180.58
 XMPCN OUTN VBP FOLDN VDD sky130_fd_pr__pfet_01v8 w=90 l=0.15 ad=26.1 as=26.1 pd=180.58 ps=180.58
-* NMOS cascodes and sinks, 22 x unit, 212 uA each. The branch current is the most the falling output
-* can sink, and the steepest edge of a full-scale pulse needs about 115 uA there (12 pF of XCD per side
-* for the differential signal, the ADC load, C_f2 and R_f2). At ss and -40 C the branch idles at 128 uA.
+* NMOS cascodes and sinks, 27.5 x unit, 271 uA at tt. The branch current is the most the falling output can sink,
+* and the steepest edge of a full-scale pulse needs about 135 uA there at slow (12 pF of XCD per side
+* for the differential signal, the ADC load, C_f2 and R_f2). At slow the branch idles at 167 uA.
+* 300 Ohm under each sink (gm R near 2.4) cuts the sinks' noise current, the largest of the OTA's own.
 XMNCP OUTP VBN SINKP VSS sky130_fd_pr__nfet_01v8 w=45 l=0.15 ad=13.05 as=13.05 pd=90.58 ps=90.58
 XMNCN OUTN VBN SINKN VSS sky130_fd_pr__nfet_01v8 w=45 l=0.15 ad=13.05 as=13.05 pd=90.58 ps=90.58
-XMSINKP SINKP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=220 l=0.5 ad=63.8 as=63.8 pd=440.58 ps=440.58
-XMSINKN SINKN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=220 l=0.5 ad=63.8 as=63.8 pd=440.58 ps=440.58
+XMSINKP SINKP NSINK SRCP VSS sky130_fd_pr__nfet_01v8 w=275 l=0.5 ad=79.75 as=79.75 pd=550.58 ps=550.58
+XRSP SRCP VSS VSS sky130_fd_pr__res_high_po w=5.73 l=4.01
+XMSINKN SINKN NSINK SRCN VSS sky130_fd_pr__nfet_01v8 w=275 l=0.5 ad=79.75 as=79.75 pd=550.58 ps=550.58
+XRSN SRCN VSS VSS sky130_fd_pr__res_high_po w=5.73 l=4.01
 * 6 pF across the outputs puts the differential loop crossover near 12 to 21 MHz, which holds the closed-loop noise bandwidth down
 XCD1 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=27.2361 l=27.2361
 XCD2 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=27.2361 l=27.2361
@@ -83,7 +101,8 @@ Cw_SPG SPG VSS 5f
 Cw_SNG SNG VSS 5f
 Cw_FOLDP FOLDP VSS 10f
 Cw_FOLDN FOLDN VSS 10f
-Cw_TAIL TAIL VSS 5f
+Cw_TAILP TAILP VSS 5f
+Cw_TAILN TAILN VSS 5f
 Cw_SINKP SINKP VSS 5f
 Cw_SINKN SINKN VSS 5f
 Cw_CMO CMO VSS 5f
