@@ -105,6 +105,12 @@ Cw_TAILP TAILP VSS 5f
 Cw_TAILN TAILN VSS 5f
 Cw_SINKP SINKP VSS 5f
 Cw_SINKN SINKN VSS 5f
+Cw_SRCP SRCP VSS 5f
+Cw_SRCN SRCN VSS 5f
+Cw_NSINK NSINK VSS 10f
+Cw_NSINKD NSINKD VSS 5f
+Cw_SRCD SRCD VSS 5f
+Cw_SRCVB SRCVB VSS 5f
 Cw_CMO CMO VSS 5f
 Cw_CMG CMG VSS 10f
 Cw_CMSENSE CMSENSE VSS 5f
