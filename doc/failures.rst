@@ -233,3 +233,21 @@ Charge from the NG bypass at release
   about 7 mV and took several hundred nanoseconds to recover through the filter resistor. A half-size
   dummy driven by RSTEB now takes back most of that charge, and the step is 1.3 mV.
 
+Stage 2's input pair compressing at slow
+  With the preamplifier and stage 1 linear within 0.6% from 25 to 250 uA at slow, the linearity bench
+  still read 1.88% there. Stage 2's summing nodes swung by about 0.1 V differential on the fastest edge
+  of the 250 uA triangle, and its input pair compressed, so stage 2 with the C-R lost 6.35% of its gain
+  from 25 to 250 uA (probe of the linearity bench). Raising the tail alone by 1.5 times halved that loss,
+  but the pair could then sink more than the 128 uA output branch and the falling side's cascode went off.
+  A smaller output capacitor (4.5 pF instead of 6 pF) cut the loss to 2.26% but raised the ENI at fast
+  from 122.7 to 129.3 nA, because stage 2's crossover is part of the shaping and the wider bandwidth passed
+  more of every block's noise. The pair now has one tail per side with 152 Ohm between the sources, which
+  keeps its transconductance and widens its linear range, and the sinks sit on 300 Ohm each to pay back
+  the tails' noise. Stage 2's own loss is 1.89% and the linearity bench reads 0.775% at slow.
+
+Degenerated tail sizes
+  A degenerated tail of 40 units a side with 210 Ohm read 0.577% at slow but raised eni_stage2_na at fast
+  from 62.1 to 65.1 nA (top sources then the largest term). Sinks of 33 instead of 27.5 units made stage 2's
+  own loss worse (2.40% against 2.10%), because the extra top current left the top sources less room. The
+  design keeps 32 units a side with 152 Ohm and sinks of 27.5 units (eni_stage2_na 61.0 nA at fast).
+
