@@ -61,9 +61,10 @@ XMTOPCN FOLDN CMG VDD VDD sky130_fd_pr__pfet_01v8 w=70 l=0.5 ad=20.3 as=20.3 pd=
 * PMOS cascodes, 271 uA
 XMPCP OUTP VBP FOLDP VDD sky130_fd_pr__pfet_01v8 w=90 l=0.15 ad=26.1 as=26.1 pd=180.58 ps=180.58
 XMPCN OUTN VBP FOLDN VDD sky130_fd_pr__pfet_01v8 w=90 l=0.15 ad=26.1 as=26.1 pd=180.58 ps=180.58
-* NMOS cascodes and sinks, 27.5 x unit, 271 uA at tt. The branch current is the most the falling output can sink,
-* and the steepest edge of a full-scale pulse needs about 135 uA there at slow (12 pF of XCD per side
-* for the differential signal, the ADC load, C_f2 and R_f2). At slow the branch idles at 167 uA.
+* NMOS cascodes and sinks, 27.5 x unit, 271 uA at tt. The branch current is the most the falling
+* output can sink, and the steepest edge of a full-scale pulse needs about 135 uA there at slow (12 pF
+* of XCD per side for the differential signal, the ADC load, C_f2 and R_f2). At slow the branch idles
+* at 167 uA.
 * 300 Ohm under each sink (gm R near 2.4) cuts the sinks' noise current, the largest of the OTA's own.
 XMNCP OUTP VBN SINKP VSS sky130_fd_pr__nfet_01v8 w=45 l=0.15 ad=13.05 as=13.05 pd=90.58 ps=90.58
 XMNCN OUTN VBN SINKN VSS sky130_fd_pr__nfet_01v8 w=45 l=0.15 ad=13.05 as=13.05 pd=90.58 ps=90.58
