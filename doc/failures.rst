@@ -251,3 +251,10 @@ Degenerated tail sizes
   own loss worse (2.40% against 2.10%), because the extra top current left the top sources less room. The
   design keeps 32 units a side with 152 Ohm and sinks of 27.5 units (eni_stage2_na 61.0 nA at fast).
 
+Narrow switches of C_f2's small bits
+  C_f2's unit is only 18.8 fF, so its one- and two-unit bits got switches 0.47 and 0.94 um wide. Narrow
+  NMOS have a higher threshold, and with 0.81 V of gate drive at slow these two bits lagged their share.
+  The trim bench read C_f2's step from code 3 to 4 as 3.05% and from 4 to 5 as 2.52% at slow, against
+  2.9% for the other arrays, and the trim_step_max row failed in the whole sign-off run. No switch of that
+  array is now narrower than 1 um, and the trim bench reads 2.68 to 2.90% at slow.
+
