@@ -81,10 +81,11 @@ Calibration during bias settling
   cycle 10. At fast the sequencer still lands on code 31, where the noise and loops benches, which run the
   same tuner steps on a settled chain, find code 24. The difference came from the time step of the trim search, see below.
 
-Common-gate headroom at the slow corner (open)
-  At ss, 1.62 V and -40 C, IN idles at 0.72 V and OUTPRE swings 0.56 V down from 1.24 V, so the
-  common-gate device leaves saturation near the top of the range. The linearity bench reads 4.43% INL at
-  slow, and the loops bench finds no crossover with a steady 250 uA there. No fix has been tried yet.
+Common-gate headroom at the slow corner
+  At ss, 1.62 V and -40 C, IN idled at 0.72 V and OUTPRE swung 0.56 V down from 1.24 V, so the
+  common-gate device left saturation near the top of the range. The linearity bench read 4.43% INL at
+  slow, and the loops bench found no crossover with a steady 250 uA there. The fix is in the notes on the
+  preamplifier's stack and on stage 2's input pair below, and the linearity bench now reads 0.74% at slow.
 
 Comparator decisions that depend on the time step
   The noise and loops benches found code 24 at fast, where the sequencer found 31. The tuner's replica sat
@@ -100,7 +101,7 @@ Mid-rail switches that do not conduct at the slow corner
   through stage 2's summing nodes) reads 231 mV across stage 1's shorted outputs at slow with those cells.
   Every such switch now sits in its own well tied to one of its terminals or to the common-mode level it
   works at, so it has no body effect. An NMOS at VCM conducts at about 10 kOhm um there, where it read
-  105 kOhm um on the substrate. The reset bench reads 10.7 mV at slow with the cells of this landing.
+  105 kOhm um on the substrate. The reset bench reads 13.1 mV at slow in the whole sign-off run.
 
 Series-plate C_f1 bits loading stage 1
   The first fix of the C_f1 array used two plates in series with the middle switched to VSS. An excluded
