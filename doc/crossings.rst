@@ -56,17 +56,16 @@ sequencer acting.
 
 The trim does not cover the two crossings that put the passives against the transistors. At ss, 1.62 V
 and -40 C with low R and C the time constants are about 0.73 of nominal, the trim search ends on code 31,
-and the step at the top of the arrays reads 1.54%. At ss, 1.98 V and 85 C with high R and C they are about
+and the step at the top of the arrays reads 1.55%. At ss, 1.98 V and 85 C with high R and C they are about
 1.31 of nominal, the search ends on code 2, and the bottom step reads 3.11%. Both miss our own trim-step
 row (1.6 to 3.0%), although the peaking time there is still met (37.3 and 42.0 ns). The arrays span 0.70 to
 1.40 of nominal in 31 steps, and the sign-off corners already take codes 4 to 29, so these two cases need
 a wider array. They are listed in the pending list.
 
-The table below is written by ``python3 tools/crossings_table.py build/crossings`` from one run of
-``make -j3 crossings`` on the schematic. Each cell names the row that the run judged. The refstart,
-headroom and trim runs were made before the last change to stage 2's OTA, which none of them
-simulates in a way that moves its figure; the reset, pulse and loops runs were made after it. The 1 um
-minimum width of C_f2's trim switches came after all of these runs.
+The table below is written by ``python3 tools/crossings_table.py build/crossings`` from the runs of
+``make -j3 crossings`` on the schematic. The refstart, headroom and trim runs are of commit ef28381. The
+reset, pulse and loops runs are of commit efed5b9, which differs from it only in the switches of C_f2's
+two smallest trim bits (1 um wide instead of 0.47 and 0.94 um) and in comments.
 
 .. list-table::
    :header-rows: 1
@@ -299,11 +298,11 @@ minimum width of C_f2's trim switches came after all of these runs.
    * - trim
      - ff_cold_highvdd
      - trim_step_min
-     - met: 2.065 % (at least 1.6)
+     - met: 2.06058 % (at least 1.6)
    * - trim
      - ff_cold_highvdd
      - trim_step_max
-     - met: 2.16678 % (at most 3)
+     - met: 2.18994 % (at most 3)
    * - trim
      - ff_hot_lowvdd
      - trim_step_min
@@ -311,11 +310,11 @@ minimum width of C_f2's trim switches came after all of these runs.
    * - trim
      - ff_hot_lowvdd
      - trim_step_max
-     - met: 2.27119 % (at most 3)
+     - met: 2.27366 % (at most 3)
    * - trim
      - ss_cold_lowrc
      - trim_step_min
-     - missed: 1.53563 % (at least 1.6)
+     - missed: 1.54508 % (at least 1.6)
    * - trim
      - ss_cold_lowrc
      - trim_step_max
@@ -335,4 +334,4 @@ minimum width of C_f2's trim switches came after all of these runs.
    * - trim
      - tt_hot_lowvdd
      - trim_step_max
-     - met: 2.27022 % (at most 3)
+     - met: 2.2748 % (at most 3)
