@@ -29,7 +29,7 @@ the substrate is off, so the trim and the reset need no charge pump and no clock
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/frontend.toml`, the command that CI runs, on
+The figures below come from one run of `signoff run signoff/frontend.toml` in a clean clone, as CI runs it, on
 the schematic: every block as transistors with estimated wire loads, the sequencer RTL acting through
 d_cosim, and no layout extracted yet. The corners are tt (1.8 V, 27 C), slow (ss with high R and C, 1.62 V,
 -40 C) and fast (ff with low R and C, 1.98 V, 85 C). Each cell is the worst value at that corner, over trim
@@ -42,23 +42,23 @@ tools/results_table.py build/signoff/frontend/spec/values.csv` from that run.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| full_scale_typical | at least 0.54 and at most 0.66 V | 0.5921 |  |  | met |
-| full_scale | at least 0.45 and at most 0.75 V | 0.5921 | 0.5193 | 0.526 | met |
-| peaking_time | at least 34 and at most 46 ns | 40.78 | 44.07 | 37.81 | met |
-| linearity | at most 1 % of full scale | 0.2386 | 4.434 | 0.1836 | missed (pending) |
-| eni | at most 100 nA rms | 99.09 | 84.61 | 119.6 | missed (pending) |
-| eni_stretch | at most 60 nA rms | 99.09 | 84.61 | 119.6 | stretch, printed only |
-| wakeup | at most 2000 ns | 1157 | 1654 | 1196 | met |
-| wakeup_stretch | at most 1000 ns | 1157 | 1654 | 1196 | stretch, printed only |
-| supply_current | at most 4 mA | 3.142 |  |  | met |
-| powerdown_current | at most 1 uA |  |  | 0.01351 | met |
+| full_scale_typical | at least 0.54 and at most 0.66 V | 0.5873 |  |  | met |
+| full_scale | at least 0.45 and at most 0.75 V | 0.5873 | 0.6206 | 0.5172 | met |
+| peaking_time | at least 34 and at most 46 ns | 39.88 | 43.41 | 37.02 | met |
+| linearity | at most 1 % of full scale | 0.2869 | 0.7365 | 0.126 | met |
+| eni | at most 100 nA rms | 88.99 | 72.66 | 108.6 | missed (pending) |
+| eni_stretch | at most 60 nA rms | 88.99 | 72.66 | 108.6 | stretch, printed only |
+| wakeup | at most 2000 ns | 965.2 | 994.9 | 955.9 | met |
+| wakeup_stretch | at most 1000 ns | 965.2 | 994.9 | 955.9 | stretch, printed only |
+| supply_current | at most 4 mA | 3.822 |  |  | met |
+| powerdown_current | at most 1 uA |  |  | 0.2569 | met |
 | offset_yield | at least 0.95 |  | 1 (mean of 40 samples) |  | met |
-| pm_rgc | at least 50 deg | 91.09 | 0 | 88.24 | missed (pending) |
-| pm_cm1 | at least 50 deg | 71.82 | 80.03 | 72.57 | met |
-| pm_cm2 | at least 50 deg | 54.62 | 70.94 | 49.66 | missed (pending) |
-| pm_dm1 | at least 50 deg | 61.53 | 60.82 | 65.7 | met |
-| pm_dm2 | at least 50 deg | 78.51 | 73.29 | 82.51 | met |
-| reference_start | at most 500 ns | 283.9 | 319.5 | 261.5 | met |
+| pm_rgc | at least 50 deg | 77.23 | 77.87 | 79.53 | met |
+| pm_cm1 | at least 50 deg | 66.07 | 72.19 | 64 | met |
+| pm_cm2 | at least 50 deg | 79.23 | 88.74 | 78.68 | met |
+| pm_dm1 | at least 50 deg | 60.82 | 58.25 | 64.71 | met |
+| pm_dm2 | at least 50 deg | 75.02 | 72.9 | 76.12 | met |
+| reference_start | at most 500 ns | 283.8 | 319.4 | 261.5 | met |
 | reference_ramp_start | at least 1 | 1 | 1 | 1 | met |
 | model_agreement | at most 3 % |  |  |  | not built yet (pending) |
 | sequencer_bench | at most 0 |  |  |  | not built yet (pending) |
@@ -66,8 +66,16 @@ tools/results_table.py build/signoff/frontend/spec/values.csv` from that run.
 | flow_violations | at most 0 |  |  |  | not built yet (pending) |
 | flow_setup_slack | at least 0 ns |  |  |  | not built yet (pending) |
 | flow_hold_slack | at least 0 ns |  |  |  | not built yet (pending) |
-| outpre_idle | at least 0.2 and at most 0.5 V | 0.3403 | 0.3378 | 0.3238 | met |
-| ready_baseline | at most 2 mV | 0.0134 | 0.2701 | 0.0007226 | met |
+| outpre_idle | at least 0.2 and at most 0.5 V | 0.2904 | 0.2902 | 0.2799 | met |
+| trim_step_min | at least 1.6 % | 2.131 | 2.676 | 1.616 | met |
+| trim_step_max | at most 3 % | 2.253 | 2.898 | 1.656 | met |
+| peaking_time_samples | at least 34 and at most 46 ns |  | 42.82 to 44.41 (10 samples) | 36.4 to 37.44 (10 samples) | met |
+| ready_outpre | at most 5 mV | 0.008 | 0.226 | 0.209 | met |
+| ready_refpre | at most 5 mV | 0.088 | 0.069 | 0.038 | met |
+| ready_pulse | at most 1 % | 0.003648 | 0.0002365 | 0.003513 | met |
+| booster_headroom | at least 50 mV | 435.3 | 177.2 | 613.2 | met |
+| reset_hold | at most 30 mV | 1.248 | 13.14 | 0.754 | met |
+| ready_baseline | at most 2 mV | 0.01077 | 0.06674 | 0.02867 | met |
 
 The supply row is set at tt. The supply bench reads 2.44 mA at slow and 5.88 mA at fast (`signoff sim
 signoff/frontend.toml supply --corner slow` and `--corner fast`, schematic), because the reference current
