@@ -17,6 +17,7 @@ from femeas.raw import read_vectors
 
 STIMULUS = Path(__file__).resolve().parent.parent / "benches" / "inc" / "stimulus.inc"
 RECORD_LENGTH = 1.1e-6
+CHARGE_RECORD = 250e-9
 TRIANGLE_COUNT = 7
 
 SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -72,26 +73,21 @@ def differential(vectors: dict[str, np.ndarray]) -> tuple[np.ndarray, np.ndarray
     return vectors["time"], vectors["v(outp)"] - vectors["v(outn)"]
 
 
-def charge_peak(time, vdiff, middle: float) -> measure.Peak:
-    level = measure.baseline(time, vdiff, middle - 150e-9, middle - 10e-9)
-    found = measure.peak(time, vdiff, window=(middle, middle + 250e-9), baseline=level)
-    return measure.Peak(found.value - level, found.time, found.index)
-
-
 def pulse(run: Path) -> dict[str, float]:
     charge, repeat = stimulus("t_charge", "t_repeat")
     time, vdiff = differential(read_vectors(run / "pulse.raw"))
-    first = charge_peak(time, vdiff, charge)
-    second = charge_peak(time, vdiff, repeat)
+    first, delay = record_amplitude(time, vdiff, charge, length=CHARGE_RECORD)
+    second, _ = record_amplitude(time, vdiff, repeat, length=CHARGE_RECORD)
     return {
-        "tpeak_ns": (first.time - charge) * 1e9,
-        "charge_peak_mv": first.value * 1e3,
-        "repeat_peak_mv": second.value * 1e3,
-        "repeat_error_pct": abs(first.value / second.value - 1) * 100,
+        "tpeak_ns": delay * 1e9,
+        "charge_peak_mv": first * 1e3,
+        "repeat_peak_mv": second * 1e3,
+        "repeat_error_pct": abs(first / second - 1) * 100,
     }
 
 
-def record_amplitude(time, vdiff, start: float, offset: float | None = None) -> tuple[float, float]:
+def record_amplitude(time, vdiff, start: float, offset: float | None = None,
+                     length: float = RECORD_LENGTH) -> tuple[float, float]:
     """Amplitude of one record above the level just before it, and the peak's offset from the record start.
 
     With offset given, the amplitude is read at that offset instead of at a peak (the zero-input record).
@@ -99,7 +95,7 @@ def record_amplitude(time, vdiff, start: float, offset: float | None = None) -> 
     level = measure.baseline(time, vdiff, start - 150e-9, start - 10e-9)
     if offset is not None:
         return float(np.interp(start + offset, time, vdiff)) - level, offset
-    found = measure.peak(time, vdiff, window=(start, start + RECORD_LENGTH), baseline=level)
+    found = measure.peak(time, vdiff, window=(start, start + length), baseline=level)
     return found.value - level, found.time - start
 
 
