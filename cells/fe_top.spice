@@ -18,7 +18,7 @@ XCR VDD VSS OUT1P OUT1N S2SP S2SN VCM1 RSTE RSTEB C0 C1 C2 C3 C4 C0B C1B C2B C3B
 XS2 VDD VSS S2SP S2SN OUTP OUTN IB_S2 VCM RSTE RSTEB C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B
 + S2SPG S2SNG S2CMO S2CMG fe_stage2
 
-XTUNE VDD VSS PDBI CALRST CALGO CALGOB STROBE STROBEB C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B CMP fe_tune
+XTUNE VDD VSS PDBI CALRST CALGO STROBE C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B CMP fe_tune
 
 * estimated wire loads of the nets between blocks, until the macro is drawn
 Cw_outpre OUTPRE VSS 30f

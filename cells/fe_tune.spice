@@ -1,6 +1,6 @@
 * fe_tune: replica RC with comparator for the time-constant calibration
 
-.subckt fe_tune VDD VSS PDBI CALRST CALGO CALGOB STROBE STROBEB C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B CMP
+.subckt fe_tune VDD VSS PDBI CALRST CALGO STROBE C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B CMP
 * replica array size
 * R_rep is 9.7 kOhm drawn, so R_rep C_rep is about 20.6 ns at code 15.5 at tt, with the node's parasitics.
 .param cnom_rep=1.942p
