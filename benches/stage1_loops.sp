@@ -21,7 +21,7 @@ XCT inp vdd sky130_fd_pr__cap_mim_m3_1 w=73.5 l=73.5
 XRTR pre inn 0 sky130_fd_pr__res_high_po w=1.41 l=15.2
 XCR inn vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=20
 
-Xdut vdd 0 inp inn outp outn ib_s1 vcm1 rste rsteb c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b
+Xdut vdd 0 inp inn outp outn ib_s1 vcm1 rste rsteb c0b c1b c2b c3b c4b
 + sp sn spg sng cmo cmg fe_stage1
 
 * load: R_d and C_c at about mid-code into stage 2's virtual ground, held at VCM

@@ -29,7 +29,7 @@ Vf1a f1a f1a_dc dc 0 ac 1
 Ef1b f1b_dc 0 xdut.s1sn 0 1
 Vf1b f1b f1b_dc dc 0
 XRF1 f1b f1a 0 sky130_fd_pr__res_high_po w=1.41 l=14.4022
-XCF1 f1a f1b c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b vdd 0 fe_capdac_hi cnom=3.62p
+XCF1 f1a f1b c0b c1b c2b c3b c4b fe_capdac_hi cnom=3.62p
 
 * C_c with R_d, in series from OUT1P into stage 2's virtual ground
 Ecca cca_dc 0 xdut.xchain.out1p 0 1

@@ -1,6 +1,6 @@
 * fe_capdac_hi: trim array of unit plates switched at B by PMOS, for C_f1, whose B end is stage 1's
 * virtual ground in the upper half of the supply (1.15 V at ss, 1.62 V, -40 C)
-.subckt fe_capdac_hi A B C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS cnom=1p
+.subckt fe_capdac_hi A B C0B C1B C2B C3B C4B cnom=1p
 
 * fixed part, 31 unit plates
 XCB A B sky130_fd_pr__cap_mim_m3_1 w={sqrt(0.35*cnom*1e15/31)} l={sqrt(0.35*cnom*1e15/31)} m=31 mult=31

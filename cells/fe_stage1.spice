@@ -1,6 +1,6 @@
 * fe_stage1: first shaper stage, gain 1.2 with one RC integration
 
-.subckt fe_stage1 VDD VSS INP INN OUTP OUTN IB VCM1 RSTE RSTEB C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B SP SN SPG SNG CMO CMG
+.subckt fe_stage1 VDD VSS INP INN OUTP OUTN IB VCM1 RSTE RSTEB C0B C1B C2B C3B C4B SP SN SPG SNG CMO CMG
 
 * input and feedback network, inverting: INP feeds SN, whose feedback comes from OUTP
 * R_in1 3.0k, wide strips for matching
@@ -10,8 +10,8 @@ XRINN INN SP VSS sky130_fd_pr__res_high_po w=1.41 l=11.801
 XRFP SN OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=14.4022
 XRFN SP OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=14.4022
 * C_f1 array, 3.80 pF at code 15.5, so R_f1 C_f1 is about 13.7 ns
-XCFP OUTP SN C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac_hi cnom=3.62p
-XCFN OUTN SP C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac_hi cnom=3.62p
+XCFP OUTP SN C0B C1B C2B C3B C4B fe_capdac_hi cnom=3.62p
+XCFN OUTN SP C0B C1B C2B C3B C4B fe_capdac_hi cnom=3.62p
 
 * reset: outputs together and summing nodes together, C_f stays charged
 * The nodes idle near VCM1, inside the band where switches on the substrate are off at ss and -40 C,

@@ -10,7 +10,7 @@ XBIAS VDD VSS PDI PDBI IB_PRE IB_S1 IB_S2 VCM VCM1 fe_bias
 
 XPRE VDD VSS IN OUTPRE REFPRE IB_PRE PDI PDBI RSTE C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B BO CGG fe_preamp
 
-XS1 VDD VSS OUTPRE REFPRE OUT1P OUT1N IB_S1 VCM1 RSTE RSTEB C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B
+XS1 VDD VSS OUTPRE REFPRE OUT1P OUT1N IB_S1 VCM1 RSTE RSTEB C0B C1B C2B C3B C4B
 + S1SP S1SN S1SPG S1SNG S1CMO S1CMG fe_stage1
 
 XCR VDD VSS OUT1P OUT1N S2SP S2SN VCM1 RSTE RSTEB C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B fe_cr
