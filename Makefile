@@ -7,7 +7,7 @@ PYTHON ?= python3
 
 SEQ_SOURCES := rtl/fe_seq.sv rtl/fe_seq_cosim.sv
 
-.PHONY: all seq seq-smoke test typical crossings check clean
+.PHONY: all seq seq-smoke layout test typical crossings check clean
 
 all: seq
 
@@ -20,6 +20,19 @@ $(BUILD)/fe_seq_cosim.vvp: $(SEQ_SOURCES) | $(BUILD)
 $(BUILD):
 	mkdir -p $@
 
+# stage 1 drawn by its Magic script; the GDS stays in build/
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/fe_stage1.gds
+
+$(BUILD)/layout/fe_stage1.gds: layout/fe_stage1.tcl
+	rm -rf $(BUILD)/layout
+	mkdir -p $(BUILD)/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/fe_stage1.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1 \
+		|| { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+	test -s $@
+
 seq-smoke: seq
 	$(NGSPICE) -b benches/seq_smoke.sp
 
@@ -28,7 +41,7 @@ test: seq
 
 # every bench of the chain once at the typical corner, with its figures
 BENCHES := pulse linearity noise wake supply powerdown offset loops refstart reset
-typical: seq
+typical: seq layout
 	for bench in $(BENCHES); do signoff sim signoff/frontend.toml $$bench --corner tt || exit 1; done
 
 # each block's shortest bench at the crossings of the ranges, outside CI; doc/crossings.rst records them
@@ -36,17 +49,17 @@ CROSSING_CORNERS := ss_cold_lowrc ff_hot_lowvdd ff_cold_highvdd tt_hot_lowvdd ss
 CROSSING_BENCHES := refstart headroom reset trim pulse loops
 CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),$(BUILD)/crossings/$(bench).$(corner).txt))
 
-crossings: seq $(CROSSING_RUNS)
+crossings: seq layout $(CROSSING_RUNS)
 	@cat $(CROSSING_RUNS)
 
-$(BUILD)/crossings/%.txt: | seq
+$(BUILD)/crossings/%.txt: | seq layout
 	@mkdir -p $(dir $@)
 	@# a missed row or a failed run is recorded with its exit status, and the other runs go on
 	signoff sim benches/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
 		--samples 0 --out $(BUILD)/crossings/run.$* > $@.part 2>&1; echo "exit status $$?" >> $@.part; mv $@.part $@
 
 # what CI runs: the tests, then the whole sign-off of each configuration
-check: test
+check: test layout
 	signoff run signoff/frontend.toml
 	signoff run signoff/stage1.toml
 	@echo "Open items (signoff/pending):"

@@ -1,5 +1,7 @@
 * stage1_loops: phase margin of stage 1's differential and common-mode loops, on the block alone
 .param code=16 vin_cm1=0 iin_cm1=0 vin_dm1=0 iin_dm1=0
+.include cells/fe_inbuf.spice
+.include cells/fe_bias.spice
 
 Vdd vdd 0 {vdd}
 

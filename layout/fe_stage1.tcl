@@ -271,14 +271,60 @@ proc s1::part_caps {} {
 
 # ---------------------------------------------------------------- top
 
+# pins of a part cell, read back from its written cell: a dict of name -> list of rectangles (um)
+proc s1::part_pins {cell} {
+    variable out
+    set here [pwd]
+    cd $out
+    writeall force $cell
+    cd $here
+    set pins [dict create]
+    set f [open $out/$cell.mag]
+    while {[gets $f line] >= 0} {
+        if {[regexp {^[fr]label (\S+) (?:\S+ )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $line -> layer a b c d name]} {
+            dict lappend pins $name [list [s1::um $a] [s1::um $b] [s1::um $c] [s1::um $d] $layer]
+        }
+    }
+    close $f
+    return $pins
+}
+
+# place a part cell with its lower left corner at x y; returns its pins moved there
+proc s1::place {cell inst x y} {
+    box values [s1::iu $x] [s1::iu $y] [s1::iu $x] [s1::iu $y]
+    getcell $cell
+    set name [lindex [cellname list childinst [cellname list self]] end]
+    lassign [instance list abutment $name] a b c d
+    set pins [dict create]
+    dict for {pin rects} [s1::part_pins $cell] {
+        foreach r $rects {
+            lassign $r p q s t layer
+            dict lappend pins $pin [list [expr {$p + $x}] [expr {$q + $y}] [expr {$s + $x}] \
+                [expr {$t + $y}] $layer]
+        }
+    }
+    return $pins
+}
+
 proc s1::top {} {
     variable out
     file mkdir $out
     snap internal
+
+    s1::part_ota
+    s1::part_res
+    s1::part_caps
+
     load fe_stage1 -silent
     cellname filepath fe_stage1 $out
+
+    gds write $out/fe_stage1.gds
 }
 
 if {![info exists ::s1_procs_only]} {
-    s1::top
+    if {[catch {s1::top} problem]} {
+        puts stderr "fe_stage1 layout failed: $problem\n$::errorInfo"
+        exit 1
+    }
+    exit 0
 }
