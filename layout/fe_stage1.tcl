@@ -262,6 +262,328 @@ proc s1::part_ota {} {
 # ---------------------------------------------------------------- resistors and reset switches
 
 proc s1::part_res {} {
+    load fe_stage1_res -silent
+
+    # floorplan
+    # Every deep n-well stays 4.5 um inside the cell edge, so that the n-wells of neighbouring
+    # parts may come up to the boundary.
+    set keep 4.5
+    set xoutnleft 1.2
+    set xoutpleft 2.0
+    set yreset 2.1
+    set yresetb 1.4
+
+    # reset switches in their tubs, 6.3 um apart
+    set tubout [s1::res_tub res_mo $keep $keep 12]
+    set xtubsum [expr {ceil(([dict get $tubout x2] + 6.3) * 20.0) / 20.0}]
+    set tubsum [s1::res_tub res_ms $xtubsum $keep 20]
+    set xsn [expr {[dict get $tubsum xend] + 0.7}]
+    set xsp [expr {$xsn + 0.8}]
+    set xvss [expr {[dict get $tubsum x2] + $keep - 0.3}]
+
+    # channels
+    set xgap [expr {([dict get $tubout x2] + $xtubsum) / 2.0}]
+    set xinn [expr {$xgap - 0.75}]
+    set xinp [expr {$xgap + 0.75}]
+    set xoutp [expr {$xinn - 3.4}]
+    set xoutn [expr {$xoutp - 1.0}]
+
+    # resistor arrays
+    set ymid [expr {[dict get $tubout y2] + 1.1}]
+    set yarray [expr {$ymid + 0.9}]
+    set sense [s1::res_row res_rcm sky130_fd_pr__res_high_po_0p35 \
+        [expr {$xoutn - 5.6}] $yarray 20.99 0.83]
+    set input [s1::res_row res_rin sky130_fd_pr__res_high_po_1p41 \
+        [expr {$xinp + 1.4}] $yarray 5.9 1.89]
+    set yfeedback [expr {[lindex [dict get $input box] 3] + 1.0}]
+    set feedback [s1::res_row res_rf sky130_fd_pr__res_high_po_1p41 \
+        [expr {$xinp + 1.4}] $yfeedback 7.2 1.89]
+    set yupper [expr {[lindex [dict get $sense box] 3] + 0.85}]
+    set ytaps [list 0.5 $ymid $yupper]
+    set youtn [expr {$yupper + 0.8}]
+    set youtp [expr {$youtn + 0.7}]
+    set ytop [expr {$youtp + 0.7}]
+
+    # substrate taps and VSS spine
+    foreach y $ytaps {
+        s1::tap ptap 0.3 [expr {$xvss + 0.3}] $y
+    }
+    s1::vw metal1 $xvss [lindex $ytaps 0] [lindex $ytaps end] 0.34
+
+    # dummies to VSS
+    foreach {row below above} [list $sense 1 2 $input 1 -1 $feedback -1 2] {
+        foreach i {0 5} {
+            if {$below >= 0} {
+                set h [lindex [dict get $row bottom] $i]
+                s1::vw metal1 [s1::cx $h] [lindex $ytaps $below] [s1::cy $h] 0.25
+            }
+            if {$above >= 0} {
+                set h [lindex [dict get $row top] $i]
+                s1::vw metal1 [s1::cx $h] [s1::cy $h] [lindex $ytaps $above] 0.25
+            }
+        }
+    }
+    # The input dummies are shorted along their length, so that both ends of the feedback dummies
+    # above them reach VSS too.
+    foreach i {0 5} {
+        set low [lindex [dict get $input bottom] $i]
+        set high [lindex [dict get $feedback bottom] $i]
+        s1::res_join [lindex [dict get $input top] $i] $high
+        s1::vw metal1 [s1::cx $low] [s1::cy $low] [s1::cy $high] 0.25
+    }
+
+    # series halves, outer pair bridged on metal2
+    foreach {row end} [list $sense bottom $input bottom $feedback top] {
+        set heads [dict get $row $end]
+        s1::res_join [lindex $heads 2] [lindex $heads 3]
+        s1::res_bridge [lindex $heads 1] [lindex $heads 4] M
+    }
+
+    # summing nodes across the tier gap
+    set intop [dict get $input top]
+    set fbottom [dict get $feedback bottom]
+    s1::res_join [lindex $intop 3] [lindex $fbottom 3]
+    s1::res_join [lindex $intop 4] [lindex $fbottom 4]
+
+    # INP and INN down between the tubs
+    s1::res_exit [lindex $intop 1] L $xinp
+    s1::res_exit [lindex $intop 2] U $xinn
+    s1::vw metal2 $xinp 0.8 [s1::res_track [lindex $intop 1] L] 0.3
+    s1::vw metal2 $xinn 0.8 [s1::res_track [lindex $intop 2] U] 0.3
+
+    # OUTP and OUTN up to the band
+    s1::res_exit [lindex $fbottom 1] U $xoutp
+    s1::res_exit [lindex $fbottom 2] L $xoutn
+    s1::vw metal2 $xoutp [s1::res_track [lindex $fbottom 1] U] $youtp 0.3
+    s1::vw metal2 $xoutn [s1::res_track [lindex $fbottom 2] L] $youtn 0.3
+
+    # SN and SP out to the right
+    # SP crosses the SN vertical on metal1.
+    s1::res_exit [lindex $intop 4] L $xsn
+    set ysp [s1::res_track [lindex $intop 3] M]
+    set xstep [expr {$xsn - 0.9}]
+    s1::res_exit [lindex $intop 3] M $xstep
+    s1::via v1 $xstep $ysp
+    s1::hw metal1 $xstep $xsp $ysp 0.3
+    s1::via v1 $xsp $ysp
+
+    # CMSENSE to the left edge
+    set sensetop [dict get $sense top]
+    s1::res_join [lindex $sensetop 1] [lindex $sensetop 2]
+    set ysense [s1::res_track [lindex $sensetop 1] M]
+    set xsense [expr {[s1::cx [lindex $sensetop 0]] - 0.8}]
+    s1::res_exit [lindex $sensetop 1] M $xsense
+    s1::via v1 $xsense $ysense
+    s1::hw metal1 0.35 $xsense $ysense 0.3
+    s1::stack 1 3 0.35 $ysense
+    s1::pin CMSENSE metal3 0 [expr {$ysense - 0.5}] 1.0 [expr {$ysense + 0.5}]
+
+    # sense resistors' OUTN and OUTP up to the band
+    foreach i {3 4} yband [list $youtn $youtp] {
+        set h [lindex $sensetop $i]
+        set y [s1::res_track $h U]
+        s1::via v1 [s1::cx $h] $y
+        s1::vw metal2 [s1::cx $h] $y $yband 0.3
+        s1::via v1 [s1::cx $h] $yband
+    }
+
+    # band across to the left channel
+    s1::hw metal1 $xoutnleft $xoutn $youtn 0.3
+    s1::hw metal1 $xoutpleft $xoutp $youtp 0.3
+    foreach x [list $xoutnleft $xoutn] { s1::via v1 $x $youtn }
+    foreach x [list $xoutpleft $xoutp] { s1::via v1 $x $youtp }
+
+    # left channel down to the output tub
+    s1::vw metal2 $xoutnleft [dict get $tubout ylowstop] $youtn 0.3
+    s1::vw metal2 $xoutpleft [dict get $tubout yhighstop] $youtp 0.3
+
+    # SN and SP verticals
+    s1::vw metal2 $xsn [dict get $tubsum yhighstop] $youtn 0.3
+    s1::vw metal2 $xsp [dict get $tubsum ylowstop] $youtp 0.3
+    s1::via v1 $xsn [dict get $tubsum ytaptop]
+    s1::hw metal1 [dict get $tubsum xtapend] $xsn [dict get $tubsum ytaptop] 0.34
+
+    # tub straps out to the verticals
+    set xstart [dict get $tubout xstart]
+    set xend [dict get $tubsum xend]
+    foreach y [dict get $tubout high] { s1::hw metal2 [expr {$xoutpleft - 0.15}] $xstart $y 0.5 }
+    foreach y [dict get $tubout low] { s1::hw metal2 [expr {$xoutnleft - 0.15}] $xstart $y 0.5 }
+    foreach y [dict get $tubsum high] { s1::hw metal2 $xend [expr {$xsn + 0.15}] $y 0.5 }
+    foreach y [dict get $tubsum low] { s1::hw metal2 $xend [expr {$xsp + 0.15}] $y 0.5 }
+
+    # VCM1 from the output tub's taps
+    set yvcm [dict get $tubout ytapbottom]
+    s1::hw metal1 0.35 [dict get $tubout xtie] $yvcm 0.34
+    s1::stack 1 3 0.35 $yvcm
+    s1::pin VCM1 metal3 0 [expr {$yvcm - 0.5}] 1.0 [expr {$yvcm + 0.5}]
+
+    # reset gates down to the bottom band
+    set drops [list [dict get $tubout gaten] $yreset [dict get $tubsum gaten] $yreset \
+        [dict get $tubout gatep] $yresetb [dict get $tubsum gatep] $yresetb]
+    foreach {gate y} $drops {
+        lassign $gate x ygate
+        s1::via v1 $x $ygate 0 0 0.03 0.06
+        s1::vw metal2 $x $y $ygate 0.3
+        s1::via v1 $x $y
+    }
+    set xresetl [lindex [dict get $tubout gaten] 0]
+    set xresetr [lindex [dict get $tubsum gaten] 0]
+    set xresetbl [lindex [dict get $tubout gatep] 0]
+    set xresetbr [lindex [dict get $tubsum gatep] 0]
+    s1::hw metal1 $xresetl $xresetr $yreset 0.3
+    s1::hw metal1 $xresetbl $xresetbr $yresetb 0.3
+
+    # bottom pins
+    set x [expr {$xresetl + 3.0}]
+    s1::stack 1 3 $x $yreset
+    s1::pin RSTE metal3 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] [expr {$yreset + 0.25}]
+    set x [expr {$xresetr - 3.0}]
+    s1::stack 1 3 $x $yresetb
+    s1::pin RSTEB metal3 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] [expr {$yresetb + 0.25}]
+    s1::stack 1 3 3.0 [lindex $ytaps 0]
+    s1::pin VSS metal3 2.5 0 3.5 [expr {[lindex $ytaps 0] + 0.25}]
+    foreach x [list $xinn $xinp] name {INN INP} {
+        s1::via v2 $x 0.8
+        s1::pin $name metal3 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] 1.0
+    }
+
+    # left pins
+    set y [expr {$yarray + 9.0}]
+    s1::via v2 $xoutnleft $y
+    s1::pin OUTN metal3 0 [expr {$y - 1.0}] [expr {$xoutnleft + 0.25}] [expr {$y + 1.0}]
+    set y [expr {$yarray + 13.0}]
+    s1::via v2 $xoutpleft $y
+    s1::pin OUTP metal3 0 [expr {$y - 1.0}] [expr {$xoutpleft + 0.25}] [expr {$y + 1.0}]
+
+    # top pins
+    s1::stack 1 3 $xoutnleft $youtn
+    s1::pin OUTN metal3 [expr {$xoutnleft - 1.0}] [expr {$youtn - 0.3}] \
+        [expr {$xoutnleft + 1.0}] $ytop
+    s1::stack 1 3 $xoutp $youtp
+    s1::pin OUTP metal3 [expr {$xoutp - 1.0}] [expr {$youtp - 0.3}] [expr {$xoutp + 1.0}] $ytop
+    set xpinsn [expr {$xsn - 3.5}]
+    set xpinsp [expr {$xsn - 6.5}]
+    s1::hw metal2 $xpinsn [expr {$xsn + 0.15}] $youtn 0.3
+    s1::hw metal2 $xpinsp [expr {$xsp + 0.15}] $youtp 0.3
+    s1::stack 2 3 $xpinsn $youtn
+    s1::pin SN metal3 [expr {$xpinsn - 1.0}] [expr {$youtn - 0.3}] [expr {$xpinsn + 1.0}] $ytop
+    s1::stack 2 3 $xpinsp $youtp
+    s1::pin SP metal3 [expr {$xpinsp - 1.0}] [expr {$youtp - 0.3}] [expr {$xpinsp + 1.0}] $ytop
+}
+
+# One row of six resistor strips from a single generator instance, the leftmost strip centred on x
+# and the row's bottom at y: a dummy at each end and the matched halves between them. Returns the
+# heads (contacts) along the bottom and the top, each sorted from left to right, and the box.
+proc s1::res_row {inst gen x y l pitch} {
+    set d [s1::dev $inst $gen [expr {$x + 2.5 * $pitch}] 0 l $l nx 6 guard 0]
+    lassign [dict get $d box] x1 y1 x2 y2
+    set dy [expr {$y - $y1}]
+    select cell $inst
+    move n [s1::iu $dy]
+    select clear
+    set bottom {}
+    set top {}
+    foreach r [dict get $d all] {
+        lassign $r a b c e
+        set r [list $a [expr {$b + $dy}] $c [expr {$e + $dy}]]
+        if {$b < ($y1 + $y2) / 2.0} { lappend bottom $r } else { lappend top $r }
+    }
+    set byx {{a b} {expr {[lindex $a 0] < [lindex $b 0] ? -1 : 1}}}
+    return [dict create bottom [lsort -command [list apply $byx] $bottom] \
+        top [lsort -command [list apply $byx] $top] \
+        box [list $x1 [expr {$y1 + $dy}] $x2 [expr {$y2 + $dy}]]]
+}
+
+# height of a routing track over a head: L low, M middle, U upper
+proc s1::res_track {h level} {
+    lassign $h x1 y1 x2 y2
+    switch $level {
+        L { return [expr {$y1 + 0.35}] }
+        M { return [expr {($y1 + $y2) / 2.0}] }
+        U { return [expr {$y2 - 0.35}] }
+    }
+}
+
+# first metal joining two heads
+proc s1::res_join {a b} {
+    set xa [expr {min([lindex $a 0], [lindex $b 0]) - 0.03}]
+    set xb [expr {max([lindex $a 2], [lindex $b 2]) + 0.03}]
+    set ya [expr {min([lindex $a 1], [lindex $b 1])}]
+    set yb [expr {max([lindex $a 3], [lindex $b 3])}]
+    s1::rect metal1 $xa $ya $xb $yb
+}
+
+# second metal joining two heads of one row along a track
+proc s1::res_bridge {a b level} {
+    set y [s1::res_track $a $level]
+    s1::via v1 [s1::cx $a] $y
+    s1::via v1 [s1::cx $b] $y
+    s1::hw metal2 [s1::cx $a] [s1::cx $b] $y 0.3
+}
+
+# second metal from a head along a track out to x
+proc s1::res_exit {h level x} {
+    set y [s1::res_track $h $level]
+    s1::via v1 [s1::cx $h] $y
+    s1::hw metal2 [expr {min($x, [s1::cx $h]) - 0.15}] [expr {max($x, [s1::cx $h]) + 0.15}] $y 0.3
+}
+
+# A reset switch pair in a deep n-well tub whose lower left corner is at x y. The NMOS (4 fingers of
+# 10/0.15) sits in the isolated p-well hole at the left, the PMOS (nf fingers of 10/0.15) in the
+# n-well ring to its right, and taps tie hole and ring together. Both devices have their sources
+# strapped at the two upper heights and their drains at the two lower ones.
+proc s1::res_tub {name x y nf} {
+    set yc [expr {$y + 7.6}]
+    set y2 [expr {$y + 15.2}]
+    set hx1 [expr {$x + 1.05}]
+    set hx2 [expr {$x + 4.25}]
+    set hy1 [expr {$yc - 6.55}]
+    set hy2 [expr {$yc + 6.55}]
+
+    # devices
+    set n [s1::dev ${name}n sky130_fd_pr__nfet_01v8 [expr {$x + 2.65}] $yc \
+        w 10 l 0.15 nf 4 guard 0]
+    set width [expr {$nf * 0.48 + 0.65}]
+    set p [s1::dev ${name}p sky130_fd_pr__pfet_01v8 [expr {$hx2 + 0.1 + $width / 2.0}] $yc \
+        w 10 l 0.15 nf $nf guard 0]
+    set x2 [expr {[lindex [dict get $p box] 2] + 0.6}]
+
+    # deep n-well, n-well ring around the hole
+    s1::rect dnwell $x $y $x2 $y2
+    s1::rect nwell [expr {$x - 0.4}] [expr {$y - 0.4}] $hx1 [expr {$y2 + 0.4}]
+    s1::rect nwell $hx2 [expr {$y - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
+    s1::rect nwell $hx1 [expr {$y - 0.4}] $hx2 $hy1
+    s1::rect nwell $hx1 $hy2 $hx2 [expr {$y2 + 0.4}]
+
+    # taps above and below, tied down the left ring
+    set xtie [expr {$x + 0.5}]
+    set xtapend [expr {$x2 - 0.41}]
+    foreach yt [list [expr {$yc - 6.0}] [expr {$yc + 6.0}]] {
+        s1::tap ptap [expr {$hx1 + 0.3}] [expr {$hx2 - 0.3}] $yt
+        s1::tap ntap [expr {$hx2 + 0.4}] [expr {$x2 - 0.3}] $yt
+        s1::hw metal1 [expr {$xtie - 0.15}] $xtapend $yt 0.34
+    }
+    s1::vw metal1 $xtie [expr {$yc - 6.17}] [expr {$yc + 6.17}] 0.3
+
+    # gates
+    lassign [lrange [s1::gates $n right] 1 2] ygaten xgaten
+    lassign [lrange [s1::gates $p right] 1 2] ygatep xgatep
+
+    # straps
+    set high [list [expr {$yc + 1.0}] [expr {$yc + 3.5}]]
+    set low [list [expr {$yc - 1.0}] [expr {$yc - 3.5}]]
+    foreach d [list $n $p] {
+        foreach ys $high { s1::strap $d 0 $ys 0.5 }
+        foreach ys $low { s1::strap $d 1 $ys 0.5 }
+    }
+    set xstart [expr {[s1::cx [lindex [dict get $n sd] 0]] - 0.13}]
+    set xend [expr {[s1::cx [lindex [dict get $p sd] end]] + 0.13}]
+    foreach ys [concat $high $low] { s1::hw metal2 $xstart $xend $ys 0.5 }
+
+    return [dict create x2 $x2 y2 $y2 high $high low $low xstart $xstart xend $xend \
+        yhighstop [expr {[lindex $high 0] - 0.25}] ylowstop [expr {[lindex $low end] - 0.25}] \
+        gaten [list $xgaten $ygaten] gatep [list $xgatep $ygatep] \
+        xtie $xtie xtapend $xtapend ytaptop [expr {$yc + 6.0}] ytapbottom [expr {$yc - 6.0}]]
 }
 
 # ---------------------------------------------------------------- C_f1 arrays
