@@ -257,6 +257,477 @@ proc s1::drc_errors {} {
 # ---------------------------------------------------------------- OTA, CMFB and bias
 
 proc s1::part_ota {} {
+    # input pair units from left to right, bottom row first
+    # P: XMINP (gate SPG, drain FOLDN)   N: XMINN (gate SNG, drain FOLDP)
+    set quad {
+        {P N N P}
+        {N P P N}
+    }
+
+    load fe_stage1_ota -silent
+    set nfet sky130_fd_pr__nfet_01v8
+    set pfet sky130_fd_pr__pfet_01v8
+
+    # vertical wires: signal corridors beside the core, then supplies and bias
+    set xtail 32.0; set xfold 33.3; set xgate 34.6; set xcmg 35.7
+    set xvss -36.4; set xvdd -38.6; set xvddr 37.0
+    set xnbias -40.0; set xvbp -40.8; set xvbn -41.6; set xib -42.4; set xnbiasd -43.2
+    set xcmtail 45.0; set xcma 45.8; set xcmo 46.6
+    set xright 47.6
+    set core 31.2
+
+    # rows
+    set ytap0 1.6; set ytail 2.5
+    set ytap1 8.4; set yin0 9.8; set ytap2 19.3; set yin1 20.8
+    set ywell 30.2; set ytap3 30.7; set ytop 31.6
+    set ytap4 51.3; set ypc 52.2; set ywelltop 56.2; set youtp 56.4
+    set ync 57.6; set ytap5 62.5
+
+    # ---- taps
+    foreach y [list $ytap0 $ytap1 $ytap2 $ytap5] {
+        s1::tap ptap -$core $core $y
+        s1::hw metal2 $xvss $core $y 0.34
+        s1::ota_drop $xvss $y 1.6 0.34
+        s1::ota_vias [expr {-$core + 0.4}] [expr {$core - 0.4}] $y 0.06 0
+    }
+    foreach y [list $ytap0 $ytap1 $ytap2] {
+        s1::tap ptap 38.2 44.4 $y
+        s1::hw metal2 $core 44.4 $y 0.34
+        s1::ota_vias 38.6 44.0 $y 0.06 0
+    }
+    s1::rect nwell -31.6 $ywell 44.2 $ywelltop
+    foreach y [list $ytap3 $ytap4] {
+        s1::tap ntap -$core $core $y
+        s1::tap ntap 38.2 43.6 $y
+        s1::hw metal2 $xvdd 43.6 $y 0.34
+        s1::ota_drop $xvdd $y 1.6 0.34
+        s1::ota_drop $xvddr $y 1.0 0.34
+        s1::ota_vias [expr {-$core + 0.4}] [expr {$core - 0.4}] $y 0.06 0
+        s1::ota_vias 38.6 43.2 $y 0.06 0
+    }
+
+    # ---- tail
+    set d [s1::ota_dev xmtail $nfet 0 [expr {$ytail + 2.5}] w 5 l 0.5 nf 64 guard 0]
+    set yg [lindex [s1::ota_gbar $d gb] 0]
+    s1::ota_vias -25 25 $yg 0.06 0
+    foreach {y net} {3.15 VSS 4.35 TAIL 5.55 VSS 6.75 TAIL} {
+        if {$net eq "VSS"} {
+            s1::ota_tie $d [s1::ota_cols $d 0] $y 1.0 $xvss 44.31
+            s1::ota_drop $xvss $y 1.6 1.0
+        } else {
+            s1::ota_tie $d [s1::ota_cols $d 1] $y 1.0 -$xtail $xtail
+            s1::ota_drop -$xtail $y 1.0 1.0
+            s1::ota_drop $xtail $y 1.0 1.0
+        }
+    }
+    # NBIAS along the bottom, from the resistor to the CMFB tail
+    set ynbias $yg
+    s1::hw metal2 -47.6 44.31 $ynbias 0.3
+    s1::ota_drop $xnbias $ynbias 0.5 0.3
+
+    # ---- input pair, common centroid, with dummies at the row ends
+    set yrows [list $yin0 $yin1]
+    set levels {{TAIL FOLDP FOLDN TAIL} {TAIL FOLDN FOLDP TAIL}}
+    set glines {}
+    foreach units $quad yd $yrows lv $levels r {0 1} {
+        set nu [llength $units]
+        set k [expr {120 / $nu}]
+        set d [s1::ota_dev xmin$r $nfet 0 [expr {$yd + 4}] w 8 l 0.15 nf 120 guard 0]
+        set cols [dict get $d sd]
+        # dummies, gate, source and drain on the tap between the rows
+        foreach s {-1 1} {
+            set e [s1::ota_dev xmdum$r[expr {$s > 0}] $nfet [expr {$s * 29.87}] [expr {$yd + 4}] \
+                w 8 l 0.15 nf 2 guard 0]
+            set ec [dict get $e sd]
+            set g0 [lindex [dict get $e gb] 0]
+            set g1 [lindex [dict get $e gt] 0]
+            set xa [expr {[lindex $ec 0 0] - 0.03}]
+            set xb [expr {[lindex $ec end 2] + 0.03}]
+            set ya [expr {[lindex $g0 1] - 0.03}]
+            set yb [expr {[lindex $g1 3] + 0.03}]
+            s1::rect metal1 $xa $ya $xb $yb
+            if {$r == 0} {
+                s1::rect metal1 $xa $yb $xb $ytap2
+            } else {
+                s1::rect metal1 $xa $ytap2 $xb $ya
+            }
+        }
+        # drains and tail
+        set i 0
+        foreach net $lv {
+            set y [expr {$yd + 0.91 + 2.0 * $i}]
+            incr i
+            if {$net eq "TAIL"} {
+                s1::ota_tie $d [s1::ota_cols $d 0] $y 1.7 -$xtail $xtail
+                s1::ota_drop -$xtail $y 1.0 1.7
+                s1::ota_drop $xtail $y 1.0 1.7
+                continue
+            }
+            set side [expr {$net eq "FOLDP" ? "N" : "P"}]
+            set idx {}
+            set j 0
+            foreach u $units {
+                if {$u eq $side} {
+                    set x1 [s1::cx [lindex $cols [expr {$j * $k}]]]
+                    set x2 [s1::cx [lindex $cols [expr {($j + 1) * $k}]]]
+                    lappend idx {*}[s1::ota_cols $d 1 $x1 $x2]
+                }
+                incr j
+            }
+            set xs [lmap c $idx {s1::cx [lindex $cols $c]}]
+            if {$net eq "FOLDP"} {
+                s1::ota_tie $d $idx $y 1.7 -$xfold [expr {[tcl::mathfunc::max {*}$xs] + 0.13}]
+                s1::ota_drop -$xfold $y 1.0 1.7
+            } else {
+                s1::ota_tie $d $idx $y 1.7 [expr {[tcl::mathfunc::min {*}$xs] - 0.13}] $xfold
+                s1::ota_drop $xfold $y 1.0 1.7
+            }
+        }
+        # gates: SPG on a line over the bars, SNG on a line 0.6 um further out
+        foreach side {gb gt} dir {-1 1} {
+            set pmax -100
+            set nmin 100
+            set j 0
+            foreach u $units {
+                set x1 [s1::cx [lindex $cols [expr {$j * $k}]]]
+                set x2 [s1::cx [lindex $cols [expr {($j + 1) * $k}]]]
+                lassign [s1::ota_gbar $d $side $x1 $x2] yb gx1 gx2
+                set yl [expr {$yb + $dir * 0.6}]
+                if {$u eq "P"} {
+                    s1::ota_vias $gx1 $gx2 $yb 0.06 0
+                    set pmax [expr {max($pmax, $gx2)}]
+                } else {
+                    set n [expr {max(1, int(($gx2 - $gx1) / 4.0))}]
+                    for {set m 0} {$m <= $n} {incr m} {
+                        set x [expr {$gx1 + ($gx2 - $gx1) * $m / double($n)}]
+                        s1::vw metal1 $x $yb $yl 0.3
+                        s1::via v1 $x $yl 0.26 0.26 0.06 0.06
+                    }
+                    set nmin [expr {min($nmin, $gx1)}]
+                }
+                incr j
+            }
+            s1::hw metal2 [expr {-$xgate - 0.3}] [expr {$pmax + 0.2}] $yb 0.3
+            s1::hw metal2 [expr {$nmin - 0.2}] [expr {$xgate + 0.3}] $yl 0.3
+            s1::ota_drop -$xgate $yb 0.6 0.3
+            s1::ota_drop $xgate $yl 0.6 0.3
+            lappend glines $yb $yl
+        }
+    }
+    set ytailtop [expr {$yin1 + 6.91}]
+    foreach s {-1 1} {
+        s1::vw metal1 [expr {$s * $xtail}] 3.85 [expr {$ytailtop + 0.85}] 1.0
+    }
+    set yspg [lindex $glines end-1]
+    set ysng [lindex $glines end]
+
+    # ---- top sources: CMFB-controlled inside, fixed outside, both halves mirrored
+    set tops {}
+    foreach s {-1 1} h {p n} {
+        lappend tops [s1::ota_dev xmtopc$h $pfet [expr {$s * 7.245}] [expr {$ytop + 9.4}] \
+            w 17.5 l 0.5 nf 16 guard 0]
+        lappend tops [s1::ota_dev xmtop$h $pfet [expr {$s * 22.515}] [expr {$ytop + 9.4}] \
+            w 18.8 l 0.5 nf 20 guard 0]
+    }
+    set yib [expr {$ytop - 0.32}]
+    set ycmg [expr {$ytop + 0.65 + 17.5 + 0.32}]
+    foreach {dc dt} $tops s {-1 1} {
+        lassign [s1::ota_gbar $dc gt] y gx1 gx2
+        s1::ota_vias $gx1 $gx2 $y 0.06 0
+        lassign [s1::ota_gbar $dt gb] y gx1 gx2
+        s1::ota_vias $gx1 $gx2 $y 0.06 0
+        set y0 [expr {$ytop + 0.65 + 0.06}]
+        set pitch [expr {(17.38 - 2.6) / 5.0}]
+        for {set i 0} {$i < 6} {incr i} {
+            set y [expr {$y0 + 1.3 + $i * $pitch}]
+            if {$i % 2 == 0} {
+                s1::ota_tie $dc [s1::ota_cols $dc 0] $y 2.6 $xvdd $xvddr
+                s1::ota_tie $dt [s1::ota_cols $dt 0] $y 2.6 $xvdd $xvddr
+                if {$s < 0} {
+                    s1::ota_drop $xvdd $y 1.6 2.6
+                    s1::ota_drop $xvddr $y 1.0 2.6
+                }
+            } else {
+                set xe [expr {$s * 0.85}]
+                s1::ota_tie $dc [s1::ota_cols $dc 1] $y 2.6 [expr {$s * $xfold}] $xe
+                s1::ota_tie $dt [s1::ota_cols $dt 1] $y 2.6 [expr {$s * $xfold}] $xe
+                s1::ota_drop [expr {$s * $xfold}] $y 1.0 2.6
+            }
+        }
+    }
+    s1::hw metal2 $xib 31.0 $yib 0.3
+    s1::ota_drop $xib $yib 0.5 0.3
+    s1::hw metal2 -13.8 [expr {$xcmg + 0.3}] $ycmg 0.3
+    s1::ota_drop $xcmg $ycmg 0.6 0.3
+
+    # ---- PMOS cascodes
+    set yfold [expr {$ypc + 0.81}]
+    set yout [expr {$ypc + 2.79}]
+    foreach s {-1 1} h {p n} {
+        set d [s1::ota_dev xmpc$h $pfet [expr {$s * 15.325}] [expr {$ypc + 1.8}] \
+            w 3.6 l 0.15 nf 60 guard 0]
+        lassign [s1::gates $d [expr {$s < 0 ? "left" : "right"}]] yt yb
+        s1::ota_vias [expr {$s < 0 ? -29.6 : 1.0}] [expr {$s < 0 ? -1.0 : 29.6}] $yb 0.06 0
+        s1::ota_tie $d [s1::ota_cols $d 0] $yfold 1.5 [expr {$s * $xfold}] [expr {$s * 0.85}]
+        s1::ota_drop [expr {$s * $xfold}] $yfold 1.0 1.5
+        s1::ota_tie $d [s1::ota_cols $d 1] $yout 1.5 [expr {$s * $xtail}] [expr {$s * 0.85}]
+        s1::ota_drop [expr {$s * $xtail}] $yout 1.0 1.5
+    }
+    set yvbp $yb
+    s1::hw metal2 $xvbp 29.8 $yvbp 0.3
+    s1::ota_drop $xvbp $yvbp 0.5 0.3
+    foreach s {-1 1} {
+        s1::vw metal1 [expr {$s * $xfold}] [expr {$yin0 + 2.91 - 0.85}] [expr {$yfold + 0.75}] 1.0
+    }
+
+    # ---- NMOS cascodes and sinks
+    set yvss5 [expr {$ync + 0.585}]
+    set ysink [expr {$ync + 2.0}]
+    set yout5 [expr {$ync + 3.415}]
+    foreach s {-1 1} h {p n} {
+        set k [s1::ota_dev xmsink$h $nfet [expr {$s * 10.225}] [expr {$ync + 2}] \
+            w 4 l 0.5 nf 24 guard 0]
+        set c [s1::ota_dev xmnc$h $nfet [expr {$s * 22.895}] [expr {$ync + 2}] \
+            w 4 l 0.15 nf 10 guard 0]
+        lassign [s1::ota_gbar $k gb] y gx1 gx2
+        s1::ota_vias $gx1 $gx2 $y 0.06 0
+        lassign [s1::gates $c [expr {$s < 0 ? "left" : "right"}]] yt
+        lassign [s1::ota_gbar $c gt] y gx1 gx2
+        s1::ota_vias $gx1 $gx2 $y 0.06 0
+        s1::ota_tie $k [s1::ota_cols $k 0] $yvss5 1.05 $xvss 19.85
+        set ends [list [expr {$s * 25.44}] [expr {$s * 0.6}]]
+        s1::ota_tie $k [s1::ota_cols $k 1] $ysink 1.05 {*}$ends
+        s1::ota_tie $c [s1::ota_cols $c 0] $ysink 1.05 {*}$ends
+        s1::ota_tie $c [s1::ota_cols $c 1] $yout5 1.05 [expr {$s * $xtail}] [expr {$s * 20.35}]
+        s1::ota_drop [expr {$s * $xtail}] $yout5 1.0 1.05
+        s1::vw metal1 [expr {$s * $xtail}] [expr {$yout - 0.75}] [expr {$yout5 + 0.525}] 1.0
+    }
+    s1::ota_drop $xvss $yvss5 1.6 1.05
+    set ynb5 [expr {$ync - 0.275}]
+    set yvbn [expr {$ync + 4.275}]
+    s1::hw metal2 $xnbias 19.85 $ynb5 0.3
+    s1::ota_drop $xnbias $ynb5 0.5 0.3
+    s1::hw metal2 $xvbn 25.44 $yvbn 0.3
+    s1::ota_drop $xvbn $yvbn 0.5 0.3
+
+    # outputs to the right edge
+    s1::hw metal2 -$xtail $xright $youtp 1.0
+    s1::ota_drop -$xtail $youtp 1.0 1.0
+    s1::hw metal2 $xtail $xright $yout5 1.05
+    s1::via v2 [expr {$xright - 0.5}] $youtp 0.5 0.7
+    s1::via v2 [expr {$xright - 0.5}] $yout5 0.5 0.7
+    s1::pin OUTP metal3 [expr {$xright - 1}] [expr {$youtp - 1}] $xright [expr {$youtp + 1}]
+    s1::pin OUTN metal3 [expr {$xright - 1}] [expr {$yout5 - 1}] $xright [expr {$yout5 + 1}]
+
+    # ---- CMFB: tail, pair, loads
+    set d [s1::ota_dev xmcmt $nfet 41.005 [expr {$ytail + 2}] w 4 l 0.5 nf 8 guard 0]
+    lassign [s1::ota_gbar $d gb] y gx1 gx2
+    s1::ota_vias $gx1 $gx2 $y 0.06 0
+    s1::ota_tie $d [s1::ota_cols $d 0] 3.15 1.0 37.7 44.31
+    s1::ota_tie $d [s1::ota_cols $d 0] 5.55 1.0 37.7 44.31
+    s1::ota_tie $d [s1::ota_cols $d 1] 4.35 1.0 37.7 $xcmtail
+    s1::ota_drop $xcmtail 4.35 0.5 1.0
+
+    set ms [s1::ota_dev xmcms $nfet 39.755 [expr {$yin0 + 2.5}] w 5 l 0.15 nf 4 guard 0]
+    set mr [s1::ota_dev xmcmr $nfet 42.405 [expr {$yin0 + 2.5}] w 5 l 0.15 nf 4 guard 0]
+    lassign [s1::gates $ms left] ysense
+    lassign [s1::gates $mr right] yt yvcm
+    set ycmt [expr {$yin0 + 0.8}]
+    set ycma [expr {$yin0 + 2.5}]
+    set ycmo [expr {$yin0 + 4.2}]
+    s1::ota_tie $ms [s1::ota_cols $ms 0] $ycmt 1.1 38.6 $xcmtail
+    s1::ota_tie $mr [s1::ota_cols $mr 0] $ycmt 1.1 38.6 $xcmtail
+    s1::ota_drop $xcmtail $ycmt 0.5 1.1
+    s1::ota_tie $ms [s1::ota_cols $ms 1] $ycma 1.1 39.0 $xcma
+    s1::ota_drop $xcma $ycma 0.5 1.1
+    s1::ota_tie $mr [s1::ota_cols $mr 1] $ycmo 1.1 41.6 $xcmo
+    s1::ota_drop $xcmo $ycmo 0.5 1.1
+    s1::vw metal1 $xcmtail 3.85 [expr {$ycmt + 0.55}] 0.5
+
+    # sense and reference gates to the right edge
+    set xg [s1::cx [lindex [dict get $ms gt] 0]]
+    s1::via v1 $xg $ysense 0.26 0.26 0.06 0
+    s1::hw metal2 [expr {$xg - 0.2}] $xright $ysense 0.3
+    set xg [s1::cx [lindex [dict get $mr gb] end]]
+    s1::via v1 $xg $yvcm 0.26 0.26 0.06 0
+    s1::hw metal2 [expr {$xg - 0.2}] $xright $yvcm 0.3
+    foreach {name y} [list CMSENSE $ysense VCM1 $yvcm] {
+        s1::via v2 [expr {$xright - 0.5}] $y 0.5 0.28
+        s1::pin $name metal3 [expr {$xright - 1}] [expr {$y - 0.5}] $xright [expr {$y + 0.5}]
+    }
+
+    set la [s1::ota_dev xmcmla $pfet 40.895 [expr {$ytop + 3.75}] w 7.5 l 0.5 nf 6 guard 0]
+    set lb [s1::ota_dev xmcmlb $pfet 40.895 [expr {$ytop + 8.8 + 3.75}] w 7.5 l 0.5 nf 6 guard 0]
+    foreach d [list $la $lb] net {CMA CMO} x [list $xcma $xcmo] {
+        set yd [expr {[s1::cy [lindex [dict get $d sd] 0]] - 3.75}]
+        foreach y [list [expr {$yd + 1.2}] [expr {$yd + 6.3}]] {
+            s1::ota_tie $d [s1::ota_cols $d 0] $y 2.0 $xvddr 43.4
+            s1::ota_drop $xvddr $y 1.0 2.0
+        }
+        set y [expr {$yd + 3.75}]
+        s1::ota_tie $d [s1::ota_cols $d 1] $y 2.0 38.6 $x
+        s1::ota_drop $x $y 0.5 2.0
+        lassign [s1::ota_gbar $d gt] y gx1 gx2
+        s1::ota_vias $gx1 $gx2 $y 0.06 0
+        s1::hw metal2 [expr {$gx1 - 0.2}] $x $y 0.3
+        s1::ota_drop $x $y 0.5 0.3
+        if {$net eq "CMA"} { set ycma2 $y } else { set ycmo2 $y }
+    }
+    s1::vw metal1 $xcma [expr {$ycma - 0.55}] [expr {$ycma2 + 0.15}] 0.5
+    s1::vw metal1 $xcmo 0.3 [expr {$ycmo2 + 0.15}] 0.5
+    s1::vw metal1 $xvddr [expr {$ytap3 - 0.17}] [expr {$ytap4 + 0.17}] 1.0
+
+    # ---- bias: resistor, NMOS diodes and mirrors, PMOS mirrors from IB
+    set xb -45.0
+    set r [s1::ota_dev xrnf sky130_fd_pr__res_high_po_0p35 -47.6 16.51 l 25.8635 guard 0]
+    set yhead [s1::cy [lindex [dict get $r all] end]]
+    s1::via v1 -47.6 $yhead 0.26 0.26
+    s1::hw metal2 -47.6 $xnbiasd $yhead 0.38
+    s1::ota_drop $xnbiasd $yhead 0.4 0.38
+    s1::via v1 -47.6 $ynbias 0.26 0.26
+    s1::ota_drop $xnbias $ynbias 0.5 0.3
+
+    foreach y {3.4 13.7} {
+        s1::tap ptap -46.2 -44.0 $y
+        s1::hw metal2 -45.8 $xvss $y 0.34
+        s1::ota_vias -45.6 -44.4 $y 0.06 0
+        s1::ota_drop $xvss $y 1.6 0.34
+    }
+    # VBN diode, 0.7/2: drain and gate joined beside the contact column
+    set d [s1::ota_dev xmnvd $nfet $xb 5.0 w 0.7 l 2 nf 1 guard 0]
+    lassign [dict get $d sd] c0 c1
+    s1::ota_tie $d 0 5.0 0.38 [s1::cx $c0] $xvss
+    s1::ota_drop $xvss 5.0 1.6 0.38
+    lassign [s1::ota_gbar $d gt] y
+    s1::rect metal1 [expr {[lindex $c1 0] - 0.2}] 5.2 [expr {[lindex $c1 2] + 0.03}] [expr {$y + 0.115}]
+    s1::via v1 $xb $y 0.26 0.26 0.06 0
+    s1::hw metal2 $xb $xvbn $y 0.3
+    s1::ota_drop $xvbn $y 0.5 0.3
+    # NBIASD diode and the VBP sink
+    foreach inst {xmnnb xmnvp} yd {7.0 10.6} dnet [list $xnbiasd $xvbp] gnet [list $xnbiasd $xnbias] {
+        set d [s1::ota_dev $inst $nfet $xb [expr {$yd + 1}] w 2 l 0.5 nf 2 guard 0]
+        s1::ota_tie $d {0 2} [expr {$yd + 0.5}] 0.8 -45.9 $xvss
+        s1::ota_drop $xvss [expr {$yd + 0.5}] 1.6 0.8
+        s1::ota_tie $d 1 [expr {$yd + 1.5}] 0.8 $xb $dnet
+        s1::ota_drop $dnet [expr {$yd + 1.5}] 0.4 0.8
+        lassign [s1::ota_gbar $d gt] y
+        s1::via v1 $xb $y 0.26 0.26 0.06 0
+        s1::hw metal2 $xb $gnet $y 0.3
+        s1::ota_drop $gnet $y 0.4 0.3
+    }
+
+    s1::rect nwell -46.5 33.2 -43.5 54.5
+    foreach y {33.9 53.8} {
+        s1::tap ntap -46.0 -44.0 $y
+        s1::hw metal2 -45.8 $xvdd $y 0.34
+        s1::ota_vias -45.6 -44.4 $y 0.06 0
+        s1::ota_drop $xvdd $y 1.6 0.34
+    }
+    foreach inst {xmpib xmpnb xmpvn} yd {35.0 40.2 45.4} dnet [list $xib $xnbiasd $xvbn] {
+        set d [s1::ota_dev $inst $pfet $xb [expr {$yd + 2}] w 4 l 0.5 nf 2 guard 0]
+        s1::ota_tie $d {0 2} [expr {$yd + 0.8}] 1.2 -46.1 $xvdd
+        s1::ota_drop $xvdd [expr {$yd + 0.8}] 1.6 1.2
+        s1::ota_tie $d 1 [expr {$yd + 2.8}] 1.2 $xb $dnet
+        s1::ota_drop $dnet [expr {$yd + 2.8}] 0.4 1.2
+        lassign [s1::ota_gbar $d gt] y
+        s1::via v1 $xb $y 0.26 0.26 0.06 0
+        s1::hw metal2 $xb $xib $y 0.3
+        s1::ota_drop $xib $y 0.5 0.3
+    }
+    set d [s1::ota_dev xmpvd $pfet $xb 51.5 w 1.8 l 0.5 nf 2 guard 0]
+    s1::ota_tie $d {0 2} 51.05 0.7 -46.1 $xvdd
+    s1::ota_drop $xvdd 51.05 1.6 0.7
+    s1::ota_tie $d 1 51.95 0.7 $xb $xvbp
+    s1::ota_drop $xvbp 51.95 0.5 0.7
+    lassign [s1::ota_gbar $d gt] y
+    s1::via v1 $xb $y 0.26 0.26 0.06 0
+    s1::hw metal2 $xb $xvbp $y 0.3
+    s1::ota_drop $xvbp $y 0.5 0.3
+
+    # ---- vertical wires and bottom pins
+    s1::vw metal1 -$xgate 0.3 [expr {$yspg + 0.15}] 0.6
+    s1::vw metal1 $xgate 0.3 [expr {$ysng + 0.15}] 0.6
+    s1::vw metal1 $xcmg 0.3 [expr {$ycmg + 0.15}] 0.6
+    s1::vw metal1 $xvss 0.3 [expr {$ytap5 + 0.17}] 1.6
+    s1::vw metal1 $xvdd 0.3 [expr {53.8 + 0.17}] 1.6
+    s1::vw metal1 $xnbias [expr {$ynbias - 0.15}] [expr {$ynb5 + 0.15}] 0.5
+    s1::vw metal1 $xvbp 11.7 [expr {$y + 0.15}] 0.5
+    s1::vw metal1 $xvbn 5.4 [expr {$yvbn + 0.15}] 0.5
+    s1::vw metal1 $xib 0.3 49.9 0.5
+    s1::vw metal1 $xnbiasd 8.1 43.4 0.4
+    foreach {name x w xp} [list SPG -$xgate 0.6 -34.4 SNG $xgate 0.6 34.6 CMG $xcmg 0.6 35.9 \
+            CMO $xcmo 0.5 $xcmo IB $xib 0.5 $xib VSS $xvss 1.6 -36.4 VDD $xvdd 1.6 -38.7] {
+        set wp [expr {$name in {VSS VDD} ? 2.0 : 1.0}]
+        s1::via v1 $x 0.6 [expr {$w - 0.12}] 0.4
+        s1::via v2 $x 0.6 [expr {$w - 0.12}] 0.4
+        s1::pin $name metal3 [expr {$xp - $wp / 2}] 0 [expr {$xp + $wp / 2}] 1.0
+    }
+}
+
+# Place a kit device through s1::dev. Magic writes a generated cell at scale 1:1 when all of its
+# coordinates sit on the 10 nm grid, and s1::dev then reads the contacts back at half size, so they
+# are scaled up again about the origin here.
+proc s1::ota_dev {inst gen x y args} {
+    set d [s1::dev $inst $gen $x $y {*}$args]
+    set f [open $s1::out/[dict get $d cell].mag]
+    set text [read $f]
+    close $f
+    if {[regexp {magscale 1 2} $text]} { return $d }
+    set x0 [s1::um [s1::iu $x]]
+    set y0 [s1::um [s1::iu $y]]
+    foreach key {sd gt gb all m4} {
+        dict set d $key [lmap r [dict get $d $key] {
+            lassign $r a b c e
+            list [expr {2 * $a - $x0}] [expr {2 * $b - $y0}] [expr {2 * $c - $x0}] [expr {2 * $e - $y0}]
+        }]
+    }
+    return $d
+}
+
+# indices of a device's contact columns of one parity whose centres lie within x1..x2
+proc s1::ota_cols {d parity {x1 -1e9} {x2 1e9}} {
+    set idx {}
+    set cols [dict get $d sd]
+    for {set i $parity} {$i < [llength $cols]} {incr i 2} {
+        set x [s1::cx [lindex $cols $i]]
+        if {$x >= $x1 && $x <= $x2} { lappend idx $i }
+    }
+    return $idx
+}
+
+# metal2 strap at height y, w tall, from xa to xb, with a via1 on each listed contact column
+proc s1::ota_tie {d idx y w xa xb} {
+    set cols [dict get $d sd]
+    foreach i $idx {
+        s1::via v1 [s1::cx [lindex $cols $i]] $y 0.26 [expr {max(0.26, $w - 0.12)}] 0 0.06
+    }
+    s1::hw metal2 $xa $xb $y $w
+}
+
+# via1 where a horizontal metal2 wire, h tall, meets a vertical metal1 wire, w wide
+proc s1::ota_drop {x y w h} {
+    s1::via v1 $x $y [expr {max(0.26, $w - 0.12)}] [expr {max(0.26, $h - 0.12)}]
+}
+
+# first-metal bar through the gate contacts on one side (gt or gb) whose centres lie within x1..x2,
+# as tall as the generator's pads; returns its height and the first and last contact centres
+proc s1::ota_gbar {d side {x1 -1e9} {x2 1e9}} {
+    set sel {}
+    foreach g [dict get $d $side] {
+        if {[s1::cx $g] >= $x1 && [s1::cx $g] <= $x2} { lappend sel $g }
+    }
+    set ya [expr {[lindex $sel 0 1] - 0.03}]
+    set yb [expr {[lindex $sel 0 3] + 0.03}]
+    s1::rect metal1 [expr {[lindex $sel 0 0] - 0.06}] $ya [expr {[lindex $sel end 2] + 0.06}] $yb
+    return [list [expr {($ya + $yb) / 2.0}] [s1::cx [lindex $sel 0]] [s1::cx [lindex $sel end]]]
+}
+
+# via1s about every 2 um along a first-metal bar at height y from x1 to x2
+proc s1::ota_vias {x1 x2 y ex ey} {
+    set n [expr {max(1, int(($x2 - $x1) / 2.0))}]
+    for {set i 0} {$i <= $n} {incr i} {
+        s1::via v1 [expr {$x1 + ($x2 - $x1) * $i / double($n)}] $y 0.26 0.26 $ex $ey
+    }
 }
 
 # ---------------------------------------------------------------- resistors and reset switches
