@@ -90,19 +90,37 @@ proc s1::netlabel {name layer x1 y1 x2 y2} {
 }
 
 # rectangles of one layer in a cell file, in the cell's own um
+# Magic writes a cell whose shapes all sit on the 10 nm grid at magscale 1 1, so the file's own
+# scale is read first.
 proc s1::mag_rects {file layer} {
     set f [open $file]
     set rects {}
     set cur ""
+    set k [s1::mag_scale $file]
     while {[gets $f line] >= 0} {
         if {[regexp {^<< (\S+) >>} $line -> l]} {
             set cur $l
         } elseif {$cur eq $layer && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-            lappend rects [list [s1::um $a] [s1::um $b] [s1::um $c] [s1::um $d]]
+            lappend rects [list [s1::um [expr {$a * $k}]] [s1::um [expr {$b * $k}]] \
+                [s1::um [expr {$c * $k}]] [s1::um [expr {$d * $k}]]]
         }
     }
     close $f
     return $rects
+}
+
+# internal units (5 nm) per unit of a cell file
+proc s1::mag_scale {file} {
+    set f [open $file]
+    set k 2
+    while {[gets $f line] >= 0} {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> num den]} {
+            set k [expr {2 * $num / $den}]
+            break
+        }
+    }
+    close $f
+    return $k
 }
 
 # Place a kit device from its generator with its origin at x y (um) in the edit cell, and return
@@ -133,7 +151,11 @@ proc s1::dev {inst gen x y args} {
     set p2 [expr {-($d - $b) / 2}]
     set f [open $file]
     while {[gets $f line] >= 0} {
-        regexp {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> p1 p2 p3 p4
+        if {[regexp {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> p1 p2 p3 p4]} {
+            set k [s1::mag_scale $file]
+            set p1 [expr {$p1 * $k}]
+            set p2 [expr {$p2 * $k}]
+        }
     }
     close $f
     set dx [expr {[s1::iu $x] - ($a - $p1)}]
@@ -307,7 +329,7 @@ proc s1::part_ota {} {
     }
 
     # ---- tail
-    set d [s1::ota_dev xmtail $nfet 0 [expr {$ytail + 2.5}] w 5 l 0.5 nf 64 guard 0]
+    set d [s1::dev xmtail $nfet 0 [expr {$ytail + 2.5}] w 5 l 0.5 nf 64 guard 0]
     set yg [lindex [s1::ota_gbar $d gb] 0]
     s1::ota_vias -25 25 $yg 0.06 0
     foreach {y net} {3.15 VSS 4.35 TAIL 5.55 VSS 6.75 TAIL} {
@@ -332,11 +354,11 @@ proc s1::part_ota {} {
     foreach units $quad yd $yrows lv $levels r {0 1} {
         set nu [llength $units]
         set k [expr {120 / $nu}]
-        set d [s1::ota_dev xmin$r $nfet 0 [expr {$yd + 4}] w 8 l 0.15 nf 120 guard 0]
+        set d [s1::dev xmin$r $nfet 0 [expr {$yd + 4}] w 8 l 0.15 nf 120 guard 0]
         set cols [dict get $d sd]
         # dummies, gate, source and drain on the tap between the rows
         foreach s {-1 1} {
-            set e [s1::ota_dev xmdum$r[expr {$s > 0}] $nfet [expr {$s * 29.87}] [expr {$yd + 4}] \
+            set e [s1::dev xmdum$r[expr {$s > 0}] $nfet [expr {$s * 29.87}] [expr {$yd + 4}] \
                 w 8 l 0.15 nf 2 guard 0]
             set ec [dict get $e sd]
             set g0 [lindex [dict get $e gb] 0]
@@ -424,9 +446,9 @@ proc s1::part_ota {} {
     # ---- top sources: CMFB-controlled inside, fixed outside, both halves mirrored
     set tops {}
     foreach s {-1 1} h {p n} {
-        lappend tops [s1::ota_dev xmtopc$h $pfet [expr {$s * 7.245}] [expr {$ytop + 9.4}] \
+        lappend tops [s1::dev xmtopc$h $pfet [expr {$s * 7.245}] [expr {$ytop + 9.4}] \
             w 17.5 l 0.5 nf 16 guard 0]
-        lappend tops [s1::ota_dev xmtop$h $pfet [expr {$s * 22.515}] [expr {$ytop + 9.4}] \
+        lappend tops [s1::dev xmtop$h $pfet [expr {$s * 22.515}] [expr {$ytop + 9.4}] \
             w 18.8 l 0.5 nf 20 guard 0]
     }
     set yib [expr {$ytop - 0.32}]
@@ -464,7 +486,7 @@ proc s1::part_ota {} {
     set yfold [expr {$ypc + 0.81}]
     set yout [expr {$ypc + 2.79}]
     foreach s {-1 1} h {p n} {
-        set d [s1::ota_dev xmpc$h $pfet [expr {$s * 15.325}] [expr {$ypc + 1.8}] \
+        set d [s1::dev xmpc$h $pfet [expr {$s * 15.325}] [expr {$ypc + 1.8}] \
             w 3.6 l 0.15 nf 60 guard 0]
         lassign [s1::gates $d [expr {$s < 0 ? "left" : "right"}]] yt yb
         s1::ota_vias [expr {$s < 0 ? -29.6 : 1.0}] [expr {$s < 0 ? -1.0 : 29.6}] $yb 0.06 0
@@ -485,9 +507,9 @@ proc s1::part_ota {} {
     set ysink [expr {$ync + 2.0}]
     set yout5 [expr {$ync + 3.415}]
     foreach s {-1 1} h {p n} {
-        set k [s1::ota_dev xmsink$h $nfet [expr {$s * 10.225}] [expr {$ync + 2}] \
+        set k [s1::dev xmsink$h $nfet [expr {$s * 10.225}] [expr {$ync + 2}] \
             w 4 l 0.5 nf 24 guard 0]
-        set c [s1::ota_dev xmnc$h $nfet [expr {$s * 22.895}] [expr {$ync + 2}] \
+        set c [s1::dev xmnc$h $nfet [expr {$s * 22.895}] [expr {$ync + 2}] \
             w 4 l 0.15 nf 10 guard 0]
         lassign [s1::ota_gbar $k gb] y gx1 gx2
         s1::ota_vias $gx1 $gx2 $y 0.06 0
@@ -520,7 +542,7 @@ proc s1::part_ota {} {
     s1::pin OUTN metal3 [expr {$xright - 1}] [expr {$yout5 - 1}] $xright [expr {$yout5 + 1}]
 
     # ---- CMFB: tail, pair, loads
-    set d [s1::ota_dev xmcmt $nfet 41.005 [expr {$ytail + 2}] w 4 l 0.5 nf 8 guard 0]
+    set d [s1::dev xmcmt $nfet 41.005 [expr {$ytail + 2}] w 4 l 0.5 nf 8 guard 0]
     lassign [s1::ota_gbar $d gb] y gx1 gx2
     s1::ota_vias $gx1 $gx2 $y 0.06 0
     s1::ota_tie $d [s1::ota_cols $d 0] 3.15 1.0 37.7 44.31
@@ -528,8 +550,8 @@ proc s1::part_ota {} {
     s1::ota_tie $d [s1::ota_cols $d 1] 4.35 1.0 37.7 $xcmtail
     s1::ota_drop $xcmtail 4.35 0.5 1.0
 
-    set ms [s1::ota_dev xmcms $nfet 39.755 [expr {$yin0 + 2.5}] w 5 l 0.15 nf 4 guard 0]
-    set mr [s1::ota_dev xmcmr $nfet 42.405 [expr {$yin0 + 2.5}] w 5 l 0.15 nf 4 guard 0]
+    set ms [s1::dev xmcms $nfet 39.755 [expr {$yin0 + 2.5}] w 5 l 0.15 nf 4 guard 0]
+    set mr [s1::dev xmcmr $nfet 42.405 [expr {$yin0 + 2.5}] w 5 l 0.15 nf 4 guard 0]
     lassign [s1::gates $ms left] ysense
     lassign [s1::gates $mr right] yt yvcm
     set ycmt [expr {$yin0 + 0.8}]
@@ -556,8 +578,8 @@ proc s1::part_ota {} {
         s1::pin $name metal3 [expr {$xright - 1}] [expr {$y - 0.5}] $xright [expr {$y + 0.5}]
     }
 
-    set la [s1::ota_dev xmcmla $pfet 40.895 [expr {$ytop + 3.75}] w 7.5 l 0.5 nf 6 guard 0]
-    set lb [s1::ota_dev xmcmlb $pfet 40.895 [expr {$ytop + 8.8 + 3.75}] w 7.5 l 0.5 nf 6 guard 0]
+    set la [s1::dev xmcmla $pfet 40.895 [expr {$ytop + 3.75}] w 7.5 l 0.5 nf 6 guard 0]
+    set lb [s1::dev xmcmlb $pfet 40.895 [expr {$ytop + 8.8 + 3.75}] w 7.5 l 0.5 nf 6 guard 0]
     foreach d [list $la $lb] net {CMA CMO} x [list $xcma $xcmo] {
         set yd [expr {[s1::cy [lindex [dict get $d sd] 0]] - 3.75}]
         foreach y [list [expr {$yd + 1.2}] [expr {$yd + 6.3}]] {
@@ -579,7 +601,7 @@ proc s1::part_ota {} {
 
     # ---- bias: resistor, NMOS diodes and mirrors, PMOS mirrors from IB
     set xb -45.0
-    set r [s1::ota_dev xrnf sky130_fd_pr__res_high_po_0p35 -47.6 16.51 l 25.8635 guard 0]
+    set r [s1::dev xrnf sky130_fd_pr__res_high_po_0p35 -47.6 16.51 l 25.8635 guard 0]
     set yhead [s1::cy [lindex [dict get $r all] end]]
     s1::via v1 -47.6 $yhead 0.26 0.26
     s1::hw metal2 -47.6 $xnbiasd $yhead 0.38
@@ -594,7 +616,7 @@ proc s1::part_ota {} {
         s1::ota_drop $xvss $y 1.6 0.34
     }
     # VBN diode, 0.7/2: drain and gate joined beside the contact column
-    set d [s1::ota_dev xmnvd $nfet $xb 5.0 w 0.7 l 2 nf 1 guard 0]
+    set d [s1::dev xmnvd $nfet $xb 5.0 w 0.7 l 2 nf 1 guard 0]
     lassign [dict get $d sd] c0 c1
     s1::ota_tie $d 0 5.0 0.38 [s1::cx $c0] $xvss
     s1::ota_drop $xvss 5.0 1.6 0.38
@@ -605,7 +627,7 @@ proc s1::part_ota {} {
     s1::ota_drop $xvbn $y 0.5 0.3
     # NBIASD diode and the VBP sink
     foreach inst {xmnnb xmnvp} yd {7.0 10.6} dnet [list $xnbiasd $xvbp] gnet [list $xnbiasd $xnbias] {
-        set d [s1::ota_dev $inst $nfet $xb [expr {$yd + 1}] w 2 l 0.5 nf 2 guard 0]
+        set d [s1::dev $inst $nfet $xb [expr {$yd + 1}] w 2 l 0.5 nf 2 guard 0]
         s1::ota_tie $d {0 2} [expr {$yd + 0.5}] 0.8 -45.9 $xvss
         s1::ota_drop $xvss [expr {$yd + 0.5}] 1.6 0.8
         s1::ota_tie $d 1 [expr {$yd + 1.5}] 0.8 $xb $dnet
@@ -624,7 +646,7 @@ proc s1::part_ota {} {
         s1::ota_drop $xvdd $y 1.6 0.34
     }
     foreach inst {xmpib xmpnb xmpvn} yd {35.0 40.2 45.4} dnet [list $xib $xnbiasd $xvbn] {
-        set d [s1::ota_dev $inst $pfet $xb [expr {$yd + 2}] w 4 l 0.5 nf 2 guard 0]
+        set d [s1::dev $inst $pfet $xb [expr {$yd + 2}] w 4 l 0.5 nf 2 guard 0]
         s1::ota_tie $d {0 2} [expr {$yd + 0.8}] 1.2 -46.1 $xvdd
         s1::ota_drop $xvdd [expr {$yd + 0.8}] 1.6 1.2
         s1::ota_tie $d 1 [expr {$yd + 2.8}] 1.2 $xb $dnet
@@ -634,7 +656,7 @@ proc s1::part_ota {} {
         s1::hw metal2 $xb $xib $y 0.3
         s1::ota_drop $xib $y 0.5 0.3
     }
-    set d [s1::ota_dev xmpvd $pfet $xb 51.5 w 1.8 l 0.5 nf 2 guard 0]
+    set d [s1::dev xmpvd $pfet $xb 51.5 w 1.8 l 0.5 nf 2 guard 0]
     s1::ota_tie $d {0 2} 51.05 0.7 -46.1 $xvdd
     s1::ota_drop $xvdd 51.05 1.6 0.7
     s1::ota_tie $d 1 51.95 0.7 $xb $xvbp
@@ -662,26 +684,6 @@ proc s1::part_ota {} {
         s1::via v2 $x 0.6 [expr {$w - 0.12}] 0.4
         s1::pin $name metal3 [expr {$xp - $wp / 2}] 0 [expr {$xp + $wp / 2}] 1.0
     }
-}
-
-# Place a kit device through s1::dev. Magic writes a generated cell at scale 1:1 when all of its
-# coordinates sit on the 10 nm grid, and s1::dev then reads the contacts back at half size, so they
-# are scaled up again about the origin here.
-proc s1::ota_dev {inst gen x y args} {
-    set d [s1::dev $inst $gen $x $y {*}$args]
-    set f [open $s1::out/[dict get $d cell].mag]
-    set text [read $f]
-    close $f
-    if {[regexp {magscale 1 2} $text]} { return $d }
-    set x0 [s1::um [s1::iu $x]]
-    set y0 [s1::um [s1::iu $y]]
-    foreach key {sd gt gb all m4} {
-        dict set d $key [lmap r [dict get $d $key] {
-            lassign $r a b c e
-            list [expr {2 * $a - $x0}] [expr {2 * $b - $y0}] [expr {2 * $c - $x0}] [expr {2 * $e - $y0}]
-        }]
-    }
-    return $d
 }
 
 # indices of a device's contact columns of one parity whose centres lie within x1..x2
@@ -1082,21 +1084,54 @@ proc s1::part_pins {cell} {
     return $pins
 }
 
-# place a part cell with its lower left corner at x y; returns its pins moved there
+# place a part cell with the lower left corner of its bounding box at x y; returns its pins there
 proc s1::place {cell inst x y} {
+    load $cell
+    select top cell
+    lassign [lmap v [box values] {s1::um $v}] cx1 cy1
+    load fe_stage1
     box values [s1::iu $x] [s1::iu $y] [s1::iu $x] [s1::iu $y]
     getcell $cell
-    set name [lindex [cellname list childinst [cellname list self]] end]
-    lassign [instance list abutment $name] a b c d
+    identify $inst
+    select clear
+    set dx [expr {$x - $cx1}]
+    set dy [expr {$y - $cy1}]
     set pins [dict create]
     dict for {pin rects} [s1::part_pins $cell] {
         foreach r $rects {
             lassign $r p q s t layer
-            dict lappend pins $pin [list [expr {$p + $x}] [expr {$q + $y}] [expr {$s + $x}] \
-                [expr {$t + $y}] $layer]
+            dict lappend pins $pin [list [expr {$p + $dx}] [expr {$q + $dy}] [expr {$s + $dx}] \
+                [expr {$t + $dy}] $layer]
         }
     }
     return $pins
+}
+
+# one pin's rectangle: the first of its name, or the one nearest a side (left right bottom top)
+proc s1::pinrect {pins name {side ""}} {
+    set rects [dict get $pins $name]
+    if {$side eq ""} { return [lindex $rects 0] }
+    set key [dict get {left 0 bottom 1 right 2 top 3} $side]
+    set order [expr {$side in {left bottom} ? "-increasing" : "-decreasing"}]
+    return [lindex [lsort -real $order -index $key $rects] 0]
+}
+
+# From a pin on the right edge of one part to a pin on the left edge of another: metal3 out to a
+# metal4 jog at x, metal3 in again.
+proc s1::jog {from to x w} {
+    set ya [s1::cy $from]
+    set yb [s1::cy $to]
+    s1::hw metal3 [lindex $from 0] [expr {$x + $w / 2.0}] $ya $w
+    s1::hw metal3 [expr {$x - $w / 2.0}] [lindex $to 2] $yb $w
+    s1::via v3 $x $ya [expr {$w - 0.12}] [expr {$w - 0.12}]
+    s1::via v3 $x $yb [expr {$w - 0.12}] [expr {$w - 0.12}]
+    s1::vw metal4 $x [expr {min($ya, $yb) - $w / 2.0}] [expr {max($ya, $yb) + $w / 2.0}] $w
+}
+
+# a port of the top cell on a part's pin: the same metal drawn again in the top cell and labelled
+proc s1::toppin {pins name {side ""}} {
+    lassign [s1::pinrect $pins $name $side] x1 y1 x2 y2 layer
+    s1::pin $name $layer $x1 $y1 $x2 $y2
 }
 
 proc s1::top {} {
@@ -1110,6 +1145,27 @@ proc s1::top {} {
 
     load fe_stage1 -silent
     cellname filepath fe_stage1 $out
+
+    # OTA at the left, resistors and switches right of it across a routing channel, arrays above
+    set ota [s1::place fe_stage1_ota ota 0 0]
+    lassign [s1::pinrect $ota OUTP right] -> -> ota_right
+    set res [s1::place fe_stage1_res res [expr {$ota_right + 11.0}] 0]
+
+    # OTA to resistors
+    set x [expr {$ota_right + 1.5}]
+    foreach {net w} {OUTN 2.0 OUTP 2.0 CMSENSE 1.0 VCM1 1.0} {
+        s1::jog [s1::pinrect $ota $net right] [s1::pinrect $res $net left] $x $w
+        set jx($net) $x
+        set x [expr {$x + $w + 0.6}]
+    }
+
+    # ports on the OTA's and the resistors' bottom edges
+    foreach net {VDD IB SPG SNG CMO CMG} {
+        s1::toppin $ota $net
+    }
+    foreach net {INP INN RSTE RSTEB} {
+        s1::toppin $res $net bottom
+    }
 
     gds write $out/fe_stage1.gds
 }
