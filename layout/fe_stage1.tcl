@@ -266,7 +266,236 @@ proc s1::part_res {} {
 
 # ---------------------------------------------------------------- C_f1 arrays
 
+# Unit plates sit on the generator's own pitch of 9.45 um by 7.99 um, which keeps the 1.34 um that
+# Magic asks between a MIM and any other plate. Columns 0 and 15 and rows 0 and 10 are the dummy ring.
+proc s1::caps_x {i} { return [expr {4.125 + 9.45 * $i}] }
+proc s1::caps_y {j} { return [expr {14.2 + 7.99 * $j}] }
+
+# Bottom-plate nets run down each column on first metal, at these offsets from the unit's origin.
+# They are spread about 2.3 um apart because a bit's node coupled to its array's B node leaves the
+# bit partly on while it is switched off.
+proc s1::caps_track {kind} {
+    switch -- $kind {
+        s { return 2.75 }
+        4 { return 5.05 }
+        3 { return 0.5 }
+        default { return -2.0 }
+    }
+}
+
+# first x from x0 up, on a 50 nm step, where a riser at every x + offset keeps clear of the tracks
+proc s1::caps_clear {x0 offsets} {
+    for {set n 0} {1} {incr n} {
+        set x [expr {$x0 + 0.05 * $n}]
+        set clear 1
+        foreach offset $offsets {
+            for {set i 1} {$i <= 14} {incr i} {
+                foreach kind {s 4 3 0} {
+                    set track [expr {[s1::caps_x $i] + [s1::caps_track $kind]}]
+                    if {abs($x + $offset - $track) < 0.6} { set clear 0 }
+                }
+            }
+        }
+        if {$clear} { return $x }
+    }
+}
+
+# bus heights below the first active row, metal2
+proc s1::caps_bus {net} {
+    set order {XP0 XP1 XP2 XP3 XP4 SN SP XN4 XN3 XN2 XN1 XN0}
+    return [expr {21.2 - 1.0 * [lsearch $order $net]}]
+}
+
+# One n-well of switches, bits in the given order from x to the right. The sources share a metal2
+# strap with a tap at each end, every drain goes out to a riser on the device's left and every gate
+# up on its right. Returns the risers {net x y}, the gates {bit x y} and the well's right edge.
+proc s1::caps_switches {side order x} {
+    set devy 2.8
+    set ys [expr {$devy - 0.75}]
+    set yd [expr {$devy + 0.75}]
+    set body [expr {$side eq "P" ? "SN" : "SP"}]
+    set risers {}
+    set gates {}
+
+    # left tap, with the B node's riser
+    set first [s1::caps_clear $x {-0.6 -1.245}]
+    set tap1 [expr {$first - 1.745}]
+    s1::tap ntap $tap1 [expr {$tap1 + 1.0}] $ys
+    lappend risers [list $body [expr {$tap1 + 0.5}] $ys]
+
+    # devices, first source column at first
+    foreach k $order {
+        set nf [expr {1 << $k}]
+        set half [expr {$nf == 1 ? 0.22 : 0.24 * $nf}]
+        set d [s1::dev sw$side$k sky130_fd_pr__pfet_01v8 [expr {$first + $half}] $devy \
+            w 3.27 l 0.15 nf $nf guard 0]
+        set cols [dict get $d sd]
+        s1::strap $d 0 $ys
+        s1::strap $d 1 $yd
+        set xr [expr {[s1::cx [lindex $cols 0]] - 0.6}]
+        s1::hw metal2 [expr {$xr - 0.19}] [s1::cx [lindex $cols 1]] $yd 0.4
+        s1::via v1 $xr $yd
+        lappend risers [list X$side$k $xr $yd]
+        lassign [s1::gates $d right] yt yb xs
+        lappend gates [list $k $xs $yt]
+        set first [s1::caps_clear [expr {$xs + 1.2}] -0.6]
+    }
+
+    # right tap, source strap and well
+    set tap2 [expr {$xs + 0.45}]
+    s1::tap ntap $tap2 [expr {$tap2 + 1.0}] $ys
+    foreach t [list $tap1 $tap2] {
+        s1::via v1 [expr {$t + 0.5}] $ys
+    }
+    s1::hw metal2 [expr {$tap1 + 0.5}] [expr {$tap2 + 0.5}] $ys 0.4
+    set edge [expr {$tap2 + 1.3}]
+    s1::rect nwell [expr {$tap1 - 0.3}] [expr {$devy - 2.235}] $edge [expr {$devy + 2.235}]
+    return [list $risers $gates $edge]
+}
+
 proc s1::part_caps {} {
+    variable out
+    load fe_stage1_caps -silent
+    cellname filepath fe_stage1_caps $out
+
+    # Active sites, top row first: s fixed part, 0 to 4 the bits, d dummy. Columns go in pairs to the
+    # P array (top plates on OUTP, bottom plates on SN or on its bits' nodes) or to the N array.
+    # Each N site is a P site turned by 180 degrees about the centre, so both arrays share a
+    # centroid, and so do both copies of the fixed part and of bits 2 to 4.
+    set sides PNNPPNNPPNNPPN
+    set map {
+        ss44s4ss4s44ss
+        ss334s33s4ss33
+        2244ss441122ss
+        44ss33ssssss44
+        sssdss00ssdsss
+        44ssssss334444
+        ss221144ssss22
+        33ss4s33s433ss
+        ss44s4ss4s44ss
+    }
+    set ncol [expr {[string length $sides] + 2}]
+    set nrow [expr {[llength $map] + 2}]
+    set ytop [expr {[s1::caps_y [expr {$nrow - 1}]] + 3.0}]
+
+    # output buses below the array, OUTN on metal4 and OUTP on metal3
+    set outn {5.1 7.1}
+    set outp {7.6 9.6}
+
+    # unit plates
+    set tracks [dict create]
+    for {set i 0} {$i < $ncol} {incr i} {
+        set x [s1::caps_x $i]
+        if {$i == 0} {
+            set side P
+        } elseif {$i == $ncol - 1} {
+            set side N
+        } else {
+            set side [string index $sides [expr {$i - 1}]]
+        }
+        for {set j 0} {$j < $nrow} {incr j} {
+            set y [s1::caps_y $j]
+            s1::dev cap_${i}_$j sky130_fd_pr__cap_mim_m3_1 $x $y w 6.39 l 6.39
+            set kind d
+            if {$i > 0 && $i < $ncol - 1 && $j > 0 && $j < $nrow - 1} {
+                set kind [string index [lindex $map [expr {$nrow - 2 - $j}]] [expr {$i - 1}]]
+            }
+
+            # dummy, bottom plate's contact column joined to the column's top plates
+            if {$kind eq "d"} {
+                s1::rect metal4 [expr {$x + 2.0}] [expr {$y - 3.8}] [expr {$x + 4.105}] \
+                    [expr {$y - 3.25}]
+                continue
+            }
+
+            # bottom plate down to its track
+            if {$kind eq "s"} {
+                set net [expr {$side eq "P" ? "SN" : "SP"}]
+            } else {
+                set net X$side$kind
+            }
+            set xv [expr {$x + 3.865}]
+            set xt [expr {$x + [s1::caps_track $kind]}]
+            s1::via v2 $xv $y
+            s1::via v1 $xt $y
+            s1::hw metal2 [expr {min($xv, $xt)}] [expr {max($xv, $xt)}] $y 0.4
+            set key [list $net $xt]
+            if {![dict exists $tracks $key] || [dict get $tracks $key] < $y} {
+                dict set tracks $key $y
+            }
+        }
+
+        # top plates of the column, one metal4 sheet down to its output bus
+        if {$side eq "P"} {
+            s1::rect metal4 [expr {$x - 3.73}] [lindex $outp 0] [expr {$x + 2.27}] $ytop
+            s1::via v3 [expr {$x - 0.73}] [expr {([lindex $outp 0] + [lindex $outp 1]) / 2.0}] \
+                5.6 1.6
+        } else {
+            s1::rect metal4 [expr {$x - 3.73}] [lindex $outn 0] [expr {$x + 2.27}] $ytop
+        }
+    }
+
+    # switches
+    lassign [s1::caps_switches P {4 3 2 1 0} 44.0] risers gates edge
+    lassign [s1::caps_switches N {0 1 2 3 4} [expr {$edge + 3.9}]] risers_n gates_n
+    lappend risers {*}$risers_n
+    lappend gates {*}$gates_n
+
+    # B node pins
+    foreach {net x} {SN 133.5 SP 136.0} {
+        lappend risers [list $net $x 0.6]
+        s1::stack 1 3 $x 0.6
+        s1::pin $net metal3 [expr {$x - 1.0}] 0 [expr {$x + 1.0}] 1.2
+    }
+
+    # tracks and risers onto the buses
+    set span [dict create]
+    dict for {key y} $tracks {
+        lassign $key net x
+        set yb [s1::caps_bus $net]
+        s1::vw metal1 $x $yb $y 0.3
+        s1::via v1 $x $yb
+        dict lappend span $net $x
+    }
+    foreach riser $risers {
+        lassign $riser net x y
+        set yb [s1::caps_bus $net]
+        s1::vw metal1 $x $y $yb 0.3
+        s1::via v1 $x $yb
+        dict lappend span $net $x
+    }
+    dict for {net xs} $span {
+        set xs [lsort -real $xs]
+        s1::hw metal2 [expr {[lindex $xs 0] - 0.19}] [expr {[lindex $xs end] + 0.19}] \
+            [s1::caps_bus $net] 0.3
+    }
+
+    # gate lines under the output buses, down to their pins
+    for {set k 0} {$k < 5} {incr k} {
+        set yg [expr {7.9 - 0.6 * $k}]
+        set xp [expr {1.5 + 1.6 * $k}]
+        set xe $xp
+        foreach gate $gates {
+            lassign $gate bit x y
+            if {$bit != $k} { continue }
+            s1::vw metal1 $x $y $yg 0.3
+            s1::via v1 $x $yg
+            set xe [expr {max($xe, $x)}]
+        }
+        s1::hw metal2 [expr {$xp - 0.15}] [expr {$xe + 0.19}] $yg 0.3
+        s1::vw metal2 $xp 0.6 $yg 0.3
+        s1::via v2 $xp 0.6
+        s1::pin C${k}B metal3 [expr {$xp - 0.5}] 0 [expr {$xp + 0.5}] 1.2
+    }
+
+    # output buses and pins
+    s1::rect metal3 [expr {[s1::caps_x 0] - 3.73}] [lindex $outp 0] 141.5 [lindex $outp 1]
+    s1::rect metal3 139.5 0 141.5 [lindex $outp 0]
+    s1::pin OUTP metal3 139.5 0 141.5 1.2
+    s1::rect metal4 [expr {[s1::caps_x 2] - 3.73}] [lindex $outn 0] \
+        [expr {[s1::caps_x [expr {$ncol - 1}]] + 2.27}] [lindex $outn 1]
+    s1::rect metal4 146.0 0 148.0 [lindex $outn 0]
+    s1::pin OUTN metal4 146.0 0 148.0 1.2
 }
 
 # ---------------------------------------------------------------- top
