@@ -78,23 +78,4 @@ XMCMLA CMA CMA VDD VDD sky130_fd_pr__pfet_01v8 w=45 l=0.5 ad=13.05 as=13.05 pd=9
 * reference side diode, drives CMO; a low mirror ratio keeps the CMG pole above the loop's crossover
 XMCMLB CMO CMO VDD VDD sky130_fd_pr__pfet_01v8 w=45 l=0.5 ad=13.05 as=13.05 pd=90.58 ps=90.58
 
-* estimated wire loads until the block is drawn
-Cw_OUTP OUTP VSS 20f
-Cw_OUTN OUTN VSS 20f
-Cw_SP SP VSS 10f
-Cw_SN SN VSS 10f
-Cw_SPG SPG VSS 5f
-Cw_SNG SNG VSS 5f
-Cw_FOLDP FOLDP VSS 10f
-Cw_FOLDN FOLDN VSS 10f
-Cw_TAIL TAIL VSS 5f
-Cw_SINKP SINKP VSS 5f
-Cw_SINKN SINKN VSS 5f
-Cw_CMO CMO VSS 5f
-Cw_CMG CMG VSS 10f
-Cw_CMSENSE CMSENSE VSS 5f
-Cw_VBN VBN VSS 10f
-Cw_VBP VBP VSS 10f
-Cw_NBIAS NBIAS VSS 10f
-Cw_IB IB VSS 10f
 .ends fe_stage1

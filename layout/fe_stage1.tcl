@@ -1298,10 +1298,8 @@ proc s1::part_caps {} {
 # pins of a part cell, read back from its written cell: a dict of name -> list of rectangles (um)
 proc s1::part_pins {cell} {
     variable out
-    set here [pwd]
-    cd $out
+    cellname filepath $cell [file normalize $out]
     writeall force $cell
-    cd $here
     set pins [dict create]
     set f [open $out/$cell.mag]
     while {[gets $f line] >= 0} {
@@ -1388,13 +1386,61 @@ proc s1::top {} {
         set x [expr {$x + $w + 0.6}]
     }
 
-    # ports on the OTA's and the resistors' bottom edges
+    # arrays above both, clear of the OTA's n-wells
+    lassign [s1::pinrect $ota OUTN top] -> -> -> ota_top
+    set caps [s1::place fe_stage1_caps caps 0 [expr {$ota_top + 3.0}]]
+
+    # Resistors' top edge to the arrays' bottom edge, on metal3 tracks joined by metal4 drops. The two
+    # rows of pins come in opposite orders, so each net has its own track, and SN's track lies below
+    # OUTP's because SN's drop from the resistors sits under OUTP's pin on the arrays.
+    set y [expr {[lindex [s1::pinrect $res SN top] 3] + 3.0}]
+    foreach net {SN SP OUTP OUTN} {
+        set a [s1::pinrect $res $net top]
+        set b [s1::pinrect $caps $net bottom]
+        set xa [s1::cx $a]
+        set xb [s1::cx $b]
+        s1::via v3 $xa [s1::cy $a] 1.5 1.2
+        s1::vw metal4 $xa [lindex $a 1] [expr {$y + 1.0}] 2.0
+        s1::via v3 $xa $y 1.5 1.5
+        s1::hw metal3 [expr {min($xa, $xb) - 1.0}] [expr {max($xa, $xb) + 1.0}] $y 2.0
+        s1::via v3 $xb $y 1.5 1.5
+        s1::vw metal4 $xb [expr {$y - 1.0}] [lindex $b 3] 2.0
+        if {[lindex $b 4] eq "metal3"} {
+            s1::via v3 $xb [s1::cy $b] 1.5 0.9
+        }
+        set track($net) $y
+        set y [expr {$y + 3.0}]
+    }
+
+    # VSS of the OTA and the resistors' taps joined on a metal4 bus under the block
+    set bus -2.5
+    foreach part [list $ota $res] {
+        set r [s1::pinrect $part VSS bottom]
+        set x [s1::cx $r]
+        s1::vw metal3 $x [expr {$bus - 1.0}] [lindex $r 3] 1.0
+        s1::via v3 $x $bus 0.8 1.5
+        lappend xs $x
+    }
+    s1::hw metal4 [expr {[lindex $xs 0] - 1.0}] [expr {[lindex $xs 1] + 1.0}] $bus 2.0
+
+    # ports
     foreach net {VDD IB SPG SNG CMO CMG} {
         s1::toppin $ota $net
     }
     foreach net {INP INN RSTE RSTEB} {
         s1::toppin $res $net bottom
     }
+    foreach net {C0B C1B C2B C3B C4B SN SP} {
+        s1::toppin $caps $net
+    }
+    s1::pin VSS metal4 [expr {[lindex $xs 0] - 1.0}] [expr {$bus - 1.0}] [expr {[lindex $xs 0] + 1.0}] \
+        [expr {$bus + 1.0}]
+    foreach net {OUTP OUTN} {
+        lassign [s1::pinrect $caps $net bottom] x1 -> x2
+        s1::pin $net metal3 $x1 [expr {$track($net) - 1.0}] $x2 [expr {$track($net) + 1.0}]
+    }
+    lassign [s1::pinrect $res VCM1 left] -> y1 -> y2
+    s1::pin VCM1 metal4 [expr {$jx(VCM1) - 0.5}] $y1 [expr {$jx(VCM1) + 0.5}] $y2
 
     gds write $out/fe_stage1.gds
 }

@@ -2,7 +2,7 @@
 
 Magic extracts the flattened GDS, and every nfet whose gate is on SPG or SNG counts with its width.
 A common-centroid pair has both centroids on one point; a unit on the wrong side moves them apart by
-about a unit's pitch. Prints the figures as "name = value" for the sign-off bench.
+about a unit's pitch. Exits with status 1 when they lie farther apart than --max.
 """
 
 import argparse
@@ -84,13 +84,13 @@ def main() -> None:
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("gds", type=Path)
     parser.add_argument("--cell", default="fe_stage1")
+    parser.add_argument("--max", type=float, default=0.05, help="largest centroid offset in um")
     args = parser.parse_args()
     if not args.gds.exists():
         sys.exit(f"no layout {args.gds}: run make layout")
 
-    work = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="pair_centroid."))
-    work.mkdir(parents=True, exist_ok=True)
-    devices = pair_devices(extract(args.gds, args.cell, work))
+    with tempfile.TemporaryDirectory(prefix="pair_centroid.") as work:
+        devices = pair_devices(extract(args.gds, args.cell, Path(work)))
     for gate in GATES:
         if not devices[gate]:
             sys.exit(f"no nfet gated by {gate} in {args.cell}")
@@ -100,8 +100,10 @@ def main() -> None:
     for gate in GATES:
         x, y, w = centres[gate]
         print(f"{gate}: {len(devices[gate])} fingers, {w:.2f} um, centroid ({x:.3f}, {y:.3f}) um")
-    print(f"centroid_offset_um = {math.hypot(xp - xn, yp - yn):.4f}")
-    print(f"width_ratio = {wp / wn:.4f}")
+    offset = math.hypot(xp - xn, yp - yn)
+    print(f"centroid offset {offset:.4f} um, width ratio {wp / wn:.4f}")
+    if offset > args.max:
+        sys.exit(f"input pair not common-centroid: centroids {offset:.3f} um apart (at most {args.max})")
 
 
 if __name__ == "__main__":
