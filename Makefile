@@ -36,7 +36,7 @@ $(BUILD)/layout/fe_stage1.gds: layout/fe_stage1.tcl
 seq-smoke: seq
 	$(NGSPICE) -b benches/seq_smoke.sp
 
-test: seq
+test: seq layout
 	$(PYTHON) -m pytest -q tests
 
 # every bench of the chain once at the typical corner, with its figures
