@@ -24,7 +24,7 @@ $(BUILD):
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(BUILD)/layout/fe_stage1.gds
+layout: $(BUILD)/layout/fe_stage1.gds $(BUILD)/layout/fe_stage1.sim.spice
 
 $(BUILD)/layout/fe_stage1.gds: layout/fe_stage1.tcl
 	rm -rf $(BUILD)/layout
@@ -32,6 +32,11 @@ $(BUILD)/layout/fe_stage1.gds: layout/fe_stage1.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/fe_stage1.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1 \
 		|| { tail -20 $(BUILD)/layout/magic.log; exit 1; }
 	test -s $@
+
+# Magic's extraction of stage 1, with its parallel fingers merged for the chain's benches
+$(BUILD)/layout/fe_stage1.sim.spice: $(BUILD)/layout/fe_stage1.gds tools/merge_parallel.py
+	signoff extract layout/extract.toml fe_stage1
+	$(PYTHON) tools/merge_parallel.py $(BUILD)/extracted/fe_stage1.spice $@
 
 seq-smoke: seq
 	$(NGSPICE) -b benches/seq_smoke.sp

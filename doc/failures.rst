@@ -259,3 +259,21 @@ Narrow switches of C_f2's small bits
   2.9% for the other arrays, and the trim_step_max row failed in the whole sign-off run. No switch of that
   array is now narrower than 1 um, and the trim bench reads 2.68 to 2.90% at slow.
 
+
+Via pads at minimum finger pitch
+  The first strap primitive put a via1 with 0.06 um of metal1 on every side over each contact column.
+  At l = 0.15 the columns sit 0.48 um apart and the pads came 0.10 um from their neighbours, so Magic
+  counted 32 metal1 spacing errors on a four-finger test device. The pads now keep the column's 0.26 um
+  width and take the extra enclosure above and below, and the side bar that joins the gate rows sits
+  0.36 um out from the last column.
+
+High-resistance poly lost in the GDS
+  A test resistor extracted as res_generic_po after the test script had run Magic's DRC before writing
+  the GDS. Magic then left the RPM layer (86/20) out of every later GDS write, and without it the poly
+  reads as the generic resistor. The layout script writes the GDS before anything else touches the
+  cells, and the GDS of every part is written first in the part's own test run too.
+
+Generated cells read at the wrong scale
+  Magic writes a generated cell whose shapes all fall on the 10 nm grid without a magscale line, in
+  10 nm units. The terminal reader assumed 5 nm units and put XMNVD's contacts at half their distance
+  from its centre. The reader now takes each file's own scale.
