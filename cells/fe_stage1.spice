@@ -9,9 +9,11 @@ XRINN INN SP VSS sky130_fd_pr__res_high_po w=1.41 l=11.801
 * R_f1 3.6k, gain 1.2
 XRFP SN OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=14.4022
 XRFN SP OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=14.4022
-* C_f1 array, 3.80 pF at code 15.5, so R_f1 C_f1 is about 13.7 ns
-XCFP OUTP SN C0B C1B C2B C3B C4B fe_capdac_hi cnom=3.62p
-XCFN OUTN SP C0B C1B C2B C3B C4B fe_capdac_hi cnom=3.62p
+* C_f1 array, 3.57 pF of plate area at code 15.5. The drawn array adds about 5 fF of wiring across each
+* unit plate (154 fF from OUTP to SN alone), so the plates are 6% smaller than the 3.80 pF that set
+* R_f1 C_f1 to about 13.7 ns before the layout, and the extracted stage keeps that time constant.
+XCFP OUTP SN C0B C1B C2B C3B C4B fe_capdac_hi cnom=3.40p
+XCFN OUTN SP C0B C1B C2B C3B C4B fe_capdac_hi cnom=3.40p
 
 * reset: outputs together and summing nodes together, C_f stays charged
 * The nodes idle near VCM1, inside the band where switches on the substrate are off at ss and -40 C,

@@ -5,9 +5,9 @@
 * R_f2 15.5k against R_d 2.5k in fe_cr
 XRFP SN OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=66.07
 XRFN SP OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=66.07
-* C_f2 array, 0.88 pF at code 15.5, so R_f2 C_f2 is about 13.6 ns
-XCFP OUTP SN C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac cnom=0.834p
-XCFN OUTN SP C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac cnom=0.834p
+* C_f2 array, 0.845 pF at code 15.5, so R_f2 C_f2 is about 13.1 ns (4% short, as C_c in fe_cr)
+XCFP OUTP SN C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac cnom=0.80p
+XCFN OUTN SP C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac cnom=0.80p
 
 * reset: outputs together and summing nodes together, C_f stays charged
 * NMOS in an isolated p-well tied to VCM, where every node here idles, about 500 Ohm at ss and -40 C

@@ -1123,7 +1123,7 @@ proc s1::caps_switches {side order x} {
         set nf [expr {1 << $k}]
         set half [expr {$nf == 1 ? 0.22 : 0.24 * $nf}]
         set d [s1::dev sw$side$k sky130_fd_pr__pfet_01v8 [expr {$first + $half}] $devy \
-            w 3.27 l 0.15 nf $nf guard 0]
+            w 3.07 l 0.15 nf $nf guard 0]
         set cols [dict get $d sd]
         s1::strap $d 0 $ys
         s1::strap $d 1 $yd
@@ -1190,7 +1190,9 @@ proc s1::part_caps {} {
         }
         for {set j 0} {$j < $nrow} {incr j} {
             set y [s1::caps_y $j]
-            s1::dev cap_${i}_$j sky130_fd_pr__cap_mim_m3_1 $x $y w 6.39 l 6.39
+            # the plate is drawn 0.095 um right of the column's origin, so that its contact column to
+            # the bottom plate stays where the wiring expects it
+            s1::dev cap_${i}_$j sky130_fd_pr__cap_mim_m3_1 [expr {$x + 0.095}] $y w 6.195 l 6.195
             set kind d
             if {$i > 0 && $i < $ncol - 1 && $j > 0 && $j < $nrow - 1} {
                 set kind [string index [lindex $map [expr {$nrow - 2 - $j}]] [expr {$i - 1}]]
@@ -1199,7 +1201,7 @@ proc s1::part_caps {} {
             # dummy, bottom plate's contact column joined to the column's top plates
             if {$kind eq "d"} {
                 s1::rect metal4 [expr {$x + 2.0}] [expr {$y - 3.8}] [expr {$x + 4.105}] \
-                    [expr {$y - 3.25}]
+                    [expr {$y - 3.15}]
                 continue
             }
 
