@@ -28,7 +28,8 @@ Ef1a f1a_dc 0 xdut.xchain.out1p 0 1
 Vf1a f1a f1a_dc dc 0 ac 1
 Ef1b f1b_dc 0 xdut.s1sn 0 1
 Vf1b f1b f1b_dc dc 0
-XRF1 f1b f1a 0 sky130_fd_pr__res_high_po w=1.41 l=14.4022
+XRF1A f1b f1m 0 sky130_fd_pr__res_high_po w=1.41 l=6.59
+XRF1B f1m f1a 0 sky130_fd_pr__res_high_po w=1.41 l=6.59
 XCF1 f1a f1b c0b c1b c2b c3b c4b fe_capdac_hi cnom=3.40p
 
 * C_c with R_d, in series from OUT1P into stage 2's virtual ground

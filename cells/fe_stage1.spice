@@ -3,12 +3,20 @@
 .subckt fe_stage1 VDD VSS INP INN OUTP OUTN IB VCM1 RSTE RSTEB C0B C1B C2B C3B C4B SP SN SPG SNG CMO CMG
 
 * input and feedback network, inverting: INP feeds SN, whose feedback comes from OUTP
-* R_in1 3.0k, wide strips for matching
-XRINP INP SN VSS sky130_fd_pr__res_high_po w=1.41 l=11.801
-XRINN INN SP VSS sky130_fd_pr__res_high_po w=1.41 l=11.801
-* R_f1 3.6k, gain 1.2
-XRFP SN OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=14.4022
-XRFN SP OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=14.4022
+* Each resistor is drawn as two series strips, and every strip has its own pair of heads (about
+* 221 Ohm at 1.41 um wide in the kit's model), so the strips are shorter than half the single
+* length that set the values: 2 x 5.29 gives the 11.801 um strip's 2.94 kOhm, 2 x 6.59 the
+* 14.4022 um strip's 3.52 kOhm, and 2 x 20.49 the 41.9712 um strip's 41.8 kOhm.
+* R_in1 2.9k, wide strips for matching
+XRINP1 INP RINP VSS sky130_fd_pr__res_high_po w=1.41 l=5.29
+XRINP2 RINP SN VSS sky130_fd_pr__res_high_po w=1.41 l=5.29
+XRINN1 INN RINN VSS sky130_fd_pr__res_high_po w=1.41 l=5.29
+XRINN2 RINN SP VSS sky130_fd_pr__res_high_po w=1.41 l=5.29
+* R_f1 3.5k, gain 1.2
+XRFP1 SN RFP VSS sky130_fd_pr__res_high_po w=1.41 l=6.59
+XRFP2 RFP OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=6.59
+XRFN1 SP RFN VSS sky130_fd_pr__res_high_po w=1.41 l=6.59
+XRFN2 RFN OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=6.59
 * C_f1 array, 3.57 pF of plate area at code 15.5. The drawn array adds about 5 fF of wiring across each
 * unit plate (154 fF from OUTP to SN alone), so the plates are 6% smaller than the 3.80 pF that set
 * R_f1 C_f1 to about 13.7 ns before the layout, and the extracted stage keeps that time constant.
@@ -70,8 +78,10 @@ XMSINKN SINKN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84
 
 * common-mode feedback: resistive sense, NMOS pair against VCM1, the reference side diode sets part of the top current
 * 40k each, a small load next to R_f1 + R_in1
-XRCMP OUTP CMSENSE VSS sky130_fd_pr__res_high_po w=0.35 l=41.9712
-XRCMN OUTN CMSENSE VSS sky130_fd_pr__res_high_po w=0.35 l=41.9712
+XRCMP1 OUTP RCMP VSS sky130_fd_pr__res_high_po w=0.35 l=20.49
+XRCMP2 RCMP CMSENSE VSS sky130_fd_pr__res_high_po w=0.35 l=20.49
+XRCMN1 OUTN RCMN VSS sky130_fd_pr__res_high_po w=0.35 l=20.49
+XRCMN2 RCMN CMSENSE VSS sky130_fd_pr__res_high_po w=0.35 l=20.49
 * 40 uA per side, short and wide for gain
 XMCMS CMA CMSENSE CMTAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMCMR CMO VCM1 CMTAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -277,3 +277,23 @@ Generated cells read at the wrong scale
   Magic writes a generated cell whose shapes all fall on the 10 nm grid without a magscale line, in
   10 nm units. The terminal reader assumed 5 nm units and put XMNVD's contacts at half their distance
   from its centre. The reader now takes each file's own scale.
+
+Peaking time longer with the drawn stage 1
+  The first chain runs on the extracted stage 1 read 41.4, 45.1 and 38.4 ns at tt, slow and fast against
+  39.9, 43.4 and 37.0 on the schematic (pulse bench, extracted stage 1), with the same calibrated codes,
+  because the replica that sets the codes does not see stage 1's wiring. The drawn C_f1 array carries
+  about 5 fF of wiring across every unit plate (154 fF from OUTP to SN), which makes C_f1 6% larger, and
+  the loop is slower with the summing nodes' 110 fF to VSS. The unit plates are now 6% smaller
+  (6.195 um, cnom 3.40 pF), which gave back 0.45 ns, and C_c and C_f2 are 4% short of stage 1's time
+  constant, which gave back 0.4 ns more. The pulse bench reads 40.6, 44.3 and 37.6 ns with the extracted
+  stage 1. The rest of the shift comes from the loop itself, and the codes stay 4, 14 and 29, because a
+  lower code at slow would take the step there past the trim-step row's 3%.
+
+Resistors folded into strips with extra heads
+  The first drawing split R_in1, R_f1 and the CMFB sense resistors into two series strips of half the
+  schematic's length each. Every strip has its own pair of heads, about 221 Ohm at 1.41 um in the kit's
+  model, so R_in1 and R_f1 came out 9% and 8% high in the extracted stage, while LVS, which compares the
+  strips' summed length, passed. The loops bench then read no crossover in the RGC loop with a steady
+  250 uA at slow (pm_rgc 0 deg, extracted stage 1). The schematic now describes each resistor as the two
+  strips that are drawn, 2 x 5.29, 2 x 6.59 and 2 x 20.49 um, which keep the single strips' values
+  within 0.1%.

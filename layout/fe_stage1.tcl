@@ -761,16 +761,16 @@ proc s1::part_res {} {
     set xoutp [expr {$xinn - 3.4}]
     set xoutn [expr {$xoutp - 1.0}]
 
-    # resistor arrays
+    # resistor arrays, two series strips per resistor as in the schematic
     set ymid [expr {[dict get $tubout y2] + 1.1}]
     set yarray [expr {$ymid + 0.9}]
     set sense [s1::res_row res_rcm sky130_fd_pr__res_high_po_0p35 \
-        [expr {$xoutn - 5.6}] $yarray 20.99 0.83]
+        [expr {$xoutn - 5.6}] $yarray 20.49 0.83]
     set input [s1::res_row res_rin sky130_fd_pr__res_high_po_1p41 \
-        [expr {$xinp + 1.4}] $yarray 5.9 1.89]
+        [expr {$xinp + 1.4}] $yarray 5.29 1.89]
     set yfeedback [expr {[lindex [dict get $input box] 3] + 1.0}]
     set feedback [s1::res_row res_rf sky130_fd_pr__res_high_po_1p41 \
-        [expr {$xinp + 1.4}] $yfeedback 7.2 1.89]
+        [expr {$xinp + 1.4}] $yfeedback 6.59 1.89]
     set yupper [expr {[lindex [dict get $sense box] 3] + 0.85}]
     set ytaps [list 0.5 $ymid $yupper]
     set youtn [expr {$yupper + 0.8}]

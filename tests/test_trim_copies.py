@@ -9,7 +9,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # trim-bench instance, cell file, instance in that cell
 COPIES = [
-    ("XRF1", "fe_stage1", "XRFP"),
+    ("XRF1A", "fe_stage1", "XRFP1"),
+    ("XRF1B", "fe_stage1", "XRFP2"),
     ("XCF1", "fe_stage1", "XCFP"),
     ("XRD", "fe_cr", "XRDP"),
     ("XCC", "fe_cr", "XCCP"),

@@ -87,16 +87,42 @@ the schematic only (60.6, 59.4 and 64.0 deg at tt, slow and fast, stage1_loops b
 configuration) and stays open until the extracted netlist exists.
 The crossings of the specification's ranges, run outside CI, are recorded in `doc/crossings.rst`.
 
+## Layout
+
+Stage 1 is drawn. `layout/fe_stage1.tcl` is one Magic script that places the kit's device generators
+and wires them by hand, and `make layout` builds `build/layout/fe_stage1.gds` from it. The stage is
+150.3 um by 165.9 um (24,930 um2, the area figure of the LVS check).
+
+![fe_stage1 layout](doc/fe_stage1_layout.png)
+
+The two C_f1 arrays fill the top, 124 unit plates inside a ring of dummies, with the P and N plates in
+columns of ABBA order so that both arrays and every trim bit share one centroid. Their ten PMOS
+switches sit in two n-wells below them, one tied to SN and one to SP. The OTA is below on the left.
+Its input pair is two rows of 120 fingers in P N N P over N P P N order with dummies at both ends, and
+the folded-cascode rows are mirrored about the pair's centre. The bias and the CMFB sit in columns at
+its sides. The resistors and the reset switches are on the right. Each resistor pair is a row of
+dummy, A, B, B, A, dummy strips, and each pair of reset switches sits in its own deep n-well tub whose
+ring and p-well are tied to the level that the switch works at (VCM1 for the outputs, SN for the
+summing nodes).
+
+Magic writes every finger as its own device, which made the chain's benches four times slower.
+`tools/merge_parallel.py` turns the extraction into the netlist that the benches simulate: fingers
+with the same nets and sizes become one instance with m and mult set to their count, so the kit's
+mismatch follows their whole area, and shorted dummies are dropped. The wiring capacitors are kept as
+extracted. `tools/pair_centroid.py` extracts the layout again and checks that the SPG and SNG halves of
+the input pair share one centroid, which LVS cannot see. The PNG above is made by `tools/layout_png.py`.
+
 ## Running it
 
-The project needs ngspice 45 with XSPICE d_cosim, Icarus Verilog, Yosys, Python 3 with numpy, scipy and
-pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff`
+The project needs ngspice 45 with XSPICE d_cosim, Icarus Verilog, Yosys, Magic, Netgen, KLayout with its
+Python module (`$PYTHON_EXE`), Python 3 with numpy, scipy and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff`
 simulates every bench at every corner and holds each figure to the specification. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 list in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
+| `make layout` | draws stage 1 into `build/layout/`, extracts it and merges its parallel fingers |
 | `make typical` | runs every bench of the chain once at the typical corner and prints its figures |
 | `make check` | the tests as CI runs them: the Python and sequencer tests, then `signoff run` on `signoff/frontend.toml` and `signoff/stage1.toml` |
 | `make -j4 crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (`benches/crossings.toml`), recorded in `doc/crossings.rst` |
@@ -108,9 +134,11 @@ list in `signoff/pending`.
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit per block, and `fe_top` with `fe_chain` above them |
+| `layout/` | the Magic script that draws stage 1, and the configuration of its extraction |
 | `rtl/` | the sequencer `fe_seq.sv` and its d_cosim wrapper |
 | `benches/` | ngspice decks, one per row group, their shared parts in `benches/inc/` (the stimulus times in `stimulus.inc` are read by the decks and by `femeas.post`), and the crossing corners |
 | `femeas/` | raw-file reading and the peak, peaking-time, linearity and noise measurements |
+| `tools/` | the results table, the crossings table, the layout picture, the finger merge of the extraction and the input pair's centroid check |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest and Icarus tests, test inputs we write (`cases/`) and planted faults (`faults/`) |
 | `doc/` | the design review table and the design failure notes |
