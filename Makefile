@@ -70,5 +70,11 @@ check: test layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
+# ---------------------------------------------------------------- behavioural model
+
+# ---------------------------------------------------------------- sequencer tests
+
+# ---------------------------------------------------------------- sequencer flow
+
 clean:
 	rm -rf $(BUILD)

@@ -6,7 +6,8 @@
 XRDP INP XP VSS sky130_fd_pr__res_high_po w=1.41 l=9.6333
 XRDN INN XN VSS sky130_fd_pr__res_high_po w=1.41 l=9.6333
 * C_c array, 5.25 pF at code 15.5, so R_d C_c is about 13.2 ns; switches on the virtual-ground side.
-* C_c and C_f2 are 4% short of stage 1's time constant, which pays for the drawn stage 1's slower loop.
+* C_c and C_f2 are 4% short of stage 1's time constant, which centres the chain with the extracted
+* stage 1 in the peaking-time row (43.3 ns at slow, 36.8 ns at fast).
 XCCP XP OUTP C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac cnom=5.00p
 XCCN XN OUTN C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac cnom=5.00p
 

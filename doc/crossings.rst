@@ -65,7 +65,9 @@ a wider array. They are listed in the pending list.
 The table below is written by ``python3 tools/crossings_table.py build/crossings`` from the runs of
 ``make -j3 crossings`` on the schematic. The refstart, headroom and trim runs are of commit ef28381. The
 reset, pulse and loops runs are of commit efed5b9, which differs from it only in the switches of C_f2's
-two smallest trim bits (1 um wide instead of 0.47 and 0.94 um) and in comments.
+two smallest trim bits (1 um wide instead of 0.47 and 0.94 um) and in comments. All of them predate the
+drawn stage 1: they simulate its schematic with estimated wire loads, C_f1 at 3.62 pF and C_c and C_f2
+4% larger than now. They were not run again on the extracted stage 1.
 
 .. list-table::
    :header-rows: 1

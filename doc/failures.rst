@@ -281,13 +281,12 @@ Generated cells read at the wrong scale
 Peaking time longer with the drawn stage 1
   The first chain runs on the extracted stage 1 read 41.4, 45.1 and 38.4 ns at tt, slow and fast against
   39.9, 43.4 and 37.0 on the schematic (pulse bench, extracted stage 1), with the same calibrated codes,
-  because the replica that sets the codes does not see stage 1's wiring. The drawn C_f1 array carries
-  about 5 fF of wiring across every unit plate (154 fF from OUTP to SN), which makes C_f1 6% larger, and
-  the loop is slower with the summing nodes' 110 fF to VSS. The unit plates are now 6% smaller
-  (6.195 um, cnom 3.40 pF), which gave back 0.45 ns, and C_c and C_f2 are 4% short of stage 1's time
-  constant, which gave back 0.4 ns more. The pulse bench reads 40.6, 44.3 and 37.6 ns with the extracted
-  stage 1. The rest of the shift comes from the loop itself, and the codes stay 4, 14 and 29, because a
-  lower code at slow would take the step there past the trim-step row's 3%.
+  because the replica that sets the codes does not see stage 1's layout. Two causes were found. The
+  drawn C_f1 array carries about 5 fF of wiring across every unit plate (154 fF from OUTP to SN), which
+  makes C_f1 6% larger, and R_f1 was 8% high from the extra heads of its strips (next note). The unit
+  plates are now 6% smaller (6.195 um, cnom 3.40 pF), the strips keep the schematic's values, and C_c
+  and C_f2 are 4% short of stage 1's time constant, which centres the row. The pulse bench reads 39.7,
+  43.3 and 36.8 ns with the extracted stage 1, and the codes stay 4, 14 and 29.
 
 Resistors folded into strips with extra heads
   The first drawing split R_in1, R_f1 and the CMFB sense resistors into two series strips of half the
