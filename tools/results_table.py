@@ -20,6 +20,22 @@ def load_rows(root: Path) -> list[dict]:
     return rows
 
 
+def drawn_cells(root: Path) -> list[str]:
+    """Cells of signoff/frontend.toml that are simulated from their layout."""
+    config = tomllib.loads((root / "signoff/frontend.toml").read_text())
+    return [cell["name"] for cell in config.get("cell", []) if cell.get("layout") or cell.get("extracted")]
+
+
+def netlist_label(netlists: set[str], drawn: list[str]) -> str:
+    """What a row's figures were simulated on: the CSV's netlist column, with the drawn cells named."""
+    if not netlists:
+        return ""
+    label = ", ".join(sorted(netlists))
+    if netlists == {"schematic"} and drawn:
+        label = "schematic, " + ", ".join(drawn) + " extracted"
+    return label
+
+
 def worst(row: dict, values: list[float]) -> str:
     if "samples" in row and row.get("statistic") == "mean":
         return f"{values[0]:.4g} (mean of {row['samples']} samples)"
@@ -35,15 +51,18 @@ def worst(row: dict, values: list[float]) -> str:
 def main(values_path: str) -> None:
     root = Path(__file__).resolve().parents[1]
     values = collections.defaultdict(lambda: collections.defaultdict(list))
+    netlists = collections.defaultdict(set)
     with open(values_path, newline="") as handle:
         for record in csv.DictReader(handle):
             # "tt", "slow, mean of 40 samples" or "fast sample 3"
             corner = re.split(r"[ ,]", record["where"].strip())[0]
             values[record["row"]][corner].append(float(record["value"]))
+            netlists[record["row"]].add(record["netlist"])
     pending = (root / "signoff/pending").read_text()
+    drawn = drawn_cells(root)
 
-    print("| Row | Limit | tt | slow | fast | Status |")
-    print("|---|---|---|---|---|---|")
+    print("| Row | Limit | tt | slow | fast | Netlist | Status |")
+    print("|---|---|---|---|---|---|---|")
     for row in load_rows(root):
         name = row["name"]
         bounds = []
@@ -61,7 +80,8 @@ def main(values_path: str) -> None:
             status = "missed (pending)"
         else:
             status = "met"
-        print(f"| {name} | {limit} | " + " | ".join(cells) + f" | {status} |")
+        label = netlist_label(netlists[name], drawn)
+        print(f"| {name} | {limit} | " + " | ".join(cells) + f" | {label} | {status} |")
 
 
 if __name__ == "__main__":
