@@ -76,5 +76,10 @@ check: test layout
 
 # ---------------------------------------------------------------- sequencer flow
 
+# fe_seq through the stock OpenROAD flow, with the flow bench's figures
+.PHONY: flow
+flow:
+	bash flow/run.sh
+
 clean:
 	rm -rf $(BUILD)
