@@ -74,6 +74,15 @@ check: test layout
 
 # ---------------------------------------------------------------- sequencer tests
 
+.PHONY: seqreset seqbench
+
+# the Icarus reset test and the bench with the tuner, each judged against its row at tt
+seqreset:
+	signoff sim signoff/frontend.toml seqreset --corner tt --samples 0 --out $(BUILD)/signoff/seqreset
+
+seqbench: seq
+	signoff sim signoff/frontend.toml seqbench --corner tt --samples 0 --out $(BUILD)/signoff/seqbench
+
 # ---------------------------------------------------------------- sequencer flow
 
 clean:
