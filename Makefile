@@ -72,6 +72,26 @@ check: test layout
 
 # ---------------------------------------------------------------- behavioural model
 
+OPENVAF ?= openvaf
+
+.PHONY: model model-records
+model: $(BUILD)/model/fe_chain.osdi
+
+$(BUILD)/model/fe_chain.osdi: model/fe_chain.va
+	@mkdir -p $(dir $@)
+	$(OPENVAF) $< -o $@
+
+# the model bench needs the compiled model
+check: model
+
+# long records on the model, outside CI: the model bench fits the chain at one corner, and the
+# linearity sweep and the pile-up record run on those parameters; doc/model.rst records them
+MODEL_CORNER ?= tt
+model-records: model seq layout
+	signoff sim signoff/frontend.toml model --corner $(MODEL_CORNER) --samples 0 --out $(BUILD)/model/fit_$(MODEL_CORNER)
+	$(PYTHON) -m model.records $(BUILD)/model/fit_$(MODEL_CORNER)/spec/model/$(MODEL_CORNER)/model_parameters.json \
+		$(BUILD)/model/records_$(MODEL_CORNER)
+
 # ---------------------------------------------------------------- sequencer tests
 
 # ---------------------------------------------------------------- sequencer flow
