@@ -1,0 +1,119 @@
+Behavioural model of the chain
+==============================
+
+The Verilog-A model (``model/fe_chain.va``, compiled by ``make model`` into ``build/model/fe_chain.osdi``)
+carries the chain from IN to OUTP/OUTN in the same structure as the transistors. The sensor stays in the
+bench, so the input pole forms from the sensor's 100 pF and 50 Ohm and the model's input, a resistance
+``rin`` in series with an inductance ``lin``. The RGC's booster loses gain at high frequency, which
+makes its input look inductive, so the input pole is a pair near 30 MHz rather than a single 11 ns pole.
+The preamplifier is a transimpedance ``rt`` with ``tau_p`` (RT with CT) and a second time constant for
+the RGC loop. Each shaper stage is built from its networks in units of its input resistor, with an OTA
+that integrates its summing node. That keeps the OTA's loop in the response, which matters for stage 2,
+whose closed loop is only about four times faster than its RC.
+
+Parameters
+----------
+
+The model bench (``python3 -m model.bench``, bench ``model`` in the sign-off configuration) runs the
+transistor chain at the code that the trim search finds, then fits the model from these runs.
+
+========================= ================================================================================
+Parameter                  Block run and fit
+========================= ================================================================================
+``vin``, ``vcm``,          operating point (IN, the output common mode, and the output offset, which is
+``offset``                 the untrimmed one of that sample)
+``rin``, ``lin``           AC, share of the sensor current that reaches IN
+``rt``, ``tau_p``,         AC, OUTPRE - REFPRE over the current into IN
+``tau_pre_amp``
+``gain1``, ``tau_1``,      AC, stage 1's differential output over OUTPRE - REFPRE
+``tau_unity1``
+``tau_cr``                 AC, the drop across R_d over that across C_c
+``gain2``, ``tau_2``,      AC, the output over stage 1's output, with ``tau_cr`` held
+``tau_unity2``
+``noise_white``,           .noise, input-referred density at the sensor, fitted as white and 1/f current into
+``noise_flicker``,         the preamplifier and white voltage in series with IN, weighted by each point's
+``noise_series``           share of the output noise
+========================= ================================================================================
+
+AC fits use 30 kHz to 30 MHz. The model then runs on the same sensor, load and 250 uA triangle (20 ns
+rise, 450 ns fall) as a transistor run of the chain, and ``peak_err_pct`` compares their peaks. The
+bench also prints ``tau_spread_pct``, the largest distance of ``tau_1``, ``tau_cr`` and ``tau_2`` from
+their mean. Because one trim code sets every array, the row ``shaper_tau_spread`` holds it to 15%.
+
+Results
+-------
+
+Commit 435bf9c, ``signoff sim signoff/frontend.toml model --corner CORNER --samples 0``, transistor side
+on the schematic with stage 1's extraction. Each run took 37 to 42 s.
+
+======================== ========= ========= =========
+Figure                    tt        slow      fast
+======================== ========= ========= =========
+code                      14        4         29
+chain peak (V)            0.5734    0.5965    0.5088
+model peak (V)            0.5810    0.6213    0.5066
+peak_err_pct              1.34      4.14      0.43
+rin (Ohm)                 20.3      29.0      14.7
+lin (nH)                  135       223       80
+rt (kOhm)                 2.19      2.46      1.89
+tau_p (ns)                25.6      25.6      25.6
+gain1                     1.094     1.088     1.087
+tau_1 (ns)                13.9      13.3      14.3
+tau_cr (ns)               13.4      13.2      13.6
+gain2                     5.96      5.94      5.97
+tau_2 (ns)                15.4      15.6      15.7
+tau_unity2 (ns)           4.2       6.0       2.9
+tau_spread_pct            8.1       11.2      8.1
+ENI, chain (nA rms)       90.9      77.0      108.7
+ENI, model (nA rms)       86.1      71.0      103.7
+======================== ========= ========= =========
+
+The model misses the 3% row at slow. Its own fit is not the cause: the chain's measured AC response,
+applied to the triangle, predicts 0.6235 V, and the model gives 0.6213 V. The transistors give 0.5965 V,
+4.3% less, and a 25 uA triangle scaled by ten gives 0.6250 V, so the chain compresses at full scale at
+slow. The compression is in the preamplifier and is dynamic. Its DC transfer at slow is straight to
+250 uA within 1.5%, but for a 250 uA step OUTPRE first runs ahead of ten times the 25 uA step and then
+sags to 0.953 of it about 100 ns after the edge, recovering over some 300 ns. In the same run the
+booster's output moves 0.44 times as far as ten times its small-signal swing, because the common-gate
+device runs in weak inversion. A linear model cannot follow this, so the row stays open until the model
+carries that large-signal path. The linearity row on the transistors is met at slow (0.74%) because a
+best-fit line takes up most of a smooth compression.
+
+The ENI of the model is 4.6 to 7.8% below the chain's. The three-term input noise does not follow the
+stages' own noise exactly, which is the larger part at every corner.
+
+Long records
+------------
+
+``make model-records MODEL_CORNER=tt`` fits the model at one corner and runs both records on it (4 min
+45 s at tt). The figures below come from the model at commit 435bf9c, fitted at tt.
+
+The full linearity sweep has 101 triangles from 0 to 250 uA in 2.5 uA steps. It reads 0.5810 V at full
+scale and an INL of 1e-10%. The model is linear, so the sweep checks the record and its measurement,
+and the chain's nonlinearity is that of the transistor linearity row.
+
+The pile-up record has 1000 triangles of random height (uniform, 25 to 250 uA) at Poisson times, seed
+20261. Each output peak is read from the output's zero, as an ADC without baseline restoration reads
+it, and compared with its height times the isolated gain.
+
+================ ============ =========== =================== ====================
+Rate (1/s)        mean (%)     rms (%)     worst (%)           share beyond 1%
+================ ============ =========== =================== ====================
+1e5               0.46         26.6        658.7               0.052
+3e5               1.62         37.3        660.7               0.154
+1e6               8.51         69.7        776.2               0.449
+3e6               23.0         113.7       969.2               0.830
+================ ============ =========== =================== ====================
+
+The worst cases are small pulses that arrive on the peak or the undershoot of a large one. The C-R has
+no pole-zero cancellation, so the undershoot of about 40% over tau_p reaches pulses that follow within a
+few hundred nanoseconds.
+
+Planted fault
+-------------
+
+``tests/faults/coupling_bits_inverted.patch`` gives both C_c arrays their bit lines in the order of
+stage 1's C_f1 array, complements first, so C_c counts down while every other array counts up. The
+model bench's fitted ``tau_cr`` carries it into ``shaper_tau_spread``, which reads 24.5% at slow (code 4)
+and 36.3% at fast (code 29) against 15. At tt the code moves only from 14 to 17, and the spread stays
+inside the limit.
