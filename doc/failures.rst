@@ -296,3 +296,24 @@ Resistors folded into strips with extra heads
   250 uA at slow (pm_rgc 0 deg, extracted stage 1). The schematic now describes each resistor as the two
   strips that are drawn, 2 x 5.29, 2 x 6.59 and 2 x 20.49 um, which keep the single strips' values
   within 0.1%.
+
+First model 9.8% off at tt
+  The first Verilog-A model had a single input pole and two real poles per stage, and its peak missed
+  the transistors by 9.8% at tt (model bench). The RGC's input looks inductive, because the booster
+  loses gain at high frequency (80 to 220 nH fitted), and stage 2's closed loop is only about four
+  times faster than its RC. The model's input is now a resistance in series with an inductance, and
+  each stage keeps its OTA's loop around its networks.
+
+Two time constants that stage 2's transfer cannot tell apart
+  Stage 2's transfer from stage 1's output is symmetric in tau_cr and tau_2, so the fit swapped them.
+  The bench now probes the coupling node and fits tau_cr from the voltages across R_d and C_c.
+
+Model agreement at slow, first attempt
+  The model bench read peak_err_pct 1.34% at tt, 4.14% at slow and 0.43% at fast (model bench at commit
+  435bf9c, chain with stage 1 extracted), against 3%. The small-signal fit is accurate at slow: the
+  chain's own AC response predicts 0.6235 V and the model gives 0.6213 V. The transistors compress by
+  4.3% at 250 uA there, because a 25 uA triangle scaled by ten gives 0.6250 V against 0.5965 V. The
+  preamplifier's DC transfer is straight to 250 uA, but on a 250 uA step OUTPRE first runs ahead of the
+  scaled small-signal step and then sags to 0.953 of it about 100 ns after the edge, while the booster's
+  output swings only 0.44 of its scaled small-signal value. A linear model cannot follow this, and the
+  linearity row (0.69% at slow) sees only part of a gain that falls steadily with amplitude.

@@ -16,6 +16,9 @@ reset switches, the bias-line bypass) is placed in its own well tied to one of i
 level it works at. Without body effect it conducts at ss, 1.62 V and -40 C, where a transmission gate on
 the substrate is off, so the trim and the reset need no charge pump and no clock inside the macro.
 
+The datasheet, with the pins, the wake-up timing, the results at every corner, the untrimmed offset,
+the area and the main curves, is `doc/datasheet.rst`.
+
 ```
  sensor (I || 100 pF, 50 Ohm)
         |
@@ -115,7 +118,9 @@ the input pair share one centroid, which LVS cannot see. The PNG above is made b
 ## Running it
 
 The project needs ngspice 45 with XSPICE d_cosim, Icarus Verilog, Yosys, Magic, Netgen, KLayout with its
-Python module (`$PYTHON_EXE`), Python 3 with numpy, scipy and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff`
+Python module (`$PYTHON_EXE`), OpenVAF, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3
+with numpy, scipy and pytest (matplotlib for the datasheet's plots), the SKY130 PDK under `$PDK_ROOT`,
+and `signoff`, the sign-off command of this machine. `signoff`
 simulates every bench at every corner and holds each figure to the specification. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 list in `signoff/pending`.
@@ -125,6 +130,10 @@ list in `signoff/pending`.
 | `make layout` | draws stage 1 into `build/layout/`, extracts it and merges its parallel fingers |
 | `make typical` | runs every bench of the chain once at the typical corner and prints its figures |
 | `make check` | the tests as CI runs them: the Python and sequencer tests, then `signoff run` on `signoff/frontend.toml` and `signoff/stage1.toml` |
+| `make model` | compiles the Verilog-A model of the chain (`model/fe_chain.va`) with OpenVAF |
+| `make model-records` | the model's long records, outside CI: the full linearity sweep and a pile-up record of a thousand pulses, recorded in `doc/model.rst` |
+| `make seqbench`, `make seqreset` | the sequencer's self-checking bench against the tuner's transistors, and its reset test in Icarus |
+| `make flow` | the stock OpenROAD flow of the sequencer on sky130_fd_sc_hd, at the slow and fast corners with a 5% derate |
 | `make -j4 crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (`benches/crossings.toml`), recorded in `doc/crossings.rst` |
 
 `bash .ci/run` installs what the project uses and then runs `make check`.
@@ -135,10 +144,12 @@ list in `signoff/pending`.
 |---|---|
 | `cells/` | one SPICE subcircuit per block, and `fe_top` with `fe_chain` above them |
 | `layout/` | the Magic script that draws stage 1, and the configuration of its extraction |
+| `model/` | the Verilog-A model of the chain, its fit, its bench and its long records |
+| `flow/` | the sequencer's OpenROAD flow script, its settings and constraints |
 | `rtl/` | the sequencer `fe_seq.sv` and its d_cosim wrapper |
 | `benches/` | ngspice decks, one per row group, their shared parts in `benches/inc/` (the stimulus times in `stimulus.inc` are read by the decks and by `femeas.post`), and the crossing corners |
 | `femeas/` | raw-file reading and the peak, peaking-time, linearity and noise measurements |
 | `tools/` | the results table, the crossings table, the layout picture, the finger merge of the extraction and the input pair's centroid check |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest and Icarus tests, test inputs we write (`cases/`) and planted faults (`faults/`) |
-| `doc/` | the design review table and the design failure notes |
+| `doc/` | the datasheet, the model's records, the crossings, the design review table and the design failure notes |
