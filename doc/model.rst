@@ -11,6 +11,15 @@ the RGC loop. Each shaper stage is built from its networks in units of its input
 that integrates its summing node. That keeps the OTA's loop in the response, which matters for stage 2,
 whose closed loop is only about four times faster than its RC.
 
+The model also carries the one large-signal path of the preamplifier. CT's bits that the code leaves off
+keep their plates on OUTPRE, and their bottom plates float on the off switches. When OUTPRE falls by more
+than about 0.45 V the bottom plates go that far below VSS, the switches conduct from VSS, and the off
+plates start to take charge. That current feeds the common-gate device in place of RT and CT, so OUTPRE
+falls less, and the plates return above VSS and leak back over microseconds. The model holds the off
+plates as ``c_plate`` in series with a diode-like clamp, ``i_plate (exp(-v / v_plate) - 1)``, driven by
+OUTPRE. OUTPRE is the model's OUTPRE - REFPRE plus REFPRE, which follows it through stage 1's summing
+nodes as one pole (``ref_gain``, ``tau_ref``). The clamp has no effect in small signal.
+
 Parameters
 ----------
 
@@ -25,6 +34,10 @@ Parameter                  Block run and fit
 ``rin``, ``lin``           AC, share of the sensor current that reaches IN
 ``rt``, ``tau_p``,         AC, OUTPRE - REFPRE over the current into IN
 ``tau_pre_amp``
+``ref_gain``, ``tau_ref``  AC, REFPRE over OUTPRE - REFPRE, as one pole
+``c_plate``, ``i_plate``,  transient of CT alone at the found code, pulled 0.8 V down in 50 ns, held 150 ns
+``v_plate``                and brought back in 400 ns; the off plates' capacitance from the port current, and
+                           the clamp's current against the largest off plate's voltage where it conducts
 ``gain1``, ``tau_1``,      AC, stage 1's differential output over OUTPRE - REFPRE
 ``tau_unity1``
 ``tau_cr``                 AC, the drop across R_d over that across C_c
@@ -43,20 +56,25 @@ their mean. Because one trim code sets every array, the row ``shaper_tau_spread`
 Results
 -------
 
-Commit 435bf9c, ``signoff sim signoff/frontend.toml model --corner CORNER --samples 0``, transistor side
-on the schematic with stage 1's extraction. Each run took 37 to 42 s.
+Commit RESULTS_COMMIT, ``signoff sim signoff/frontend.toml model --corner CORNER --samples 0``, transistor
+side on the schematic with stage 1's extraction. Each run took 35 to 50 s.
 
 ======================== ========= ========= =========
 Figure                    tt        slow      fast
 ======================== ========= ========= =========
 code                      14        4         29
 chain peak (V)            0.5734    0.5965    0.5088
-model peak (V)            0.5810    0.6213    0.5066
-peak_err_pct              1.34      4.14      0.43
+model peak (V)            0.5758    0.6129    0.5059
+peak_err_pct              0.43      2.73      0.56
 rin (Ohm)                 20.3      29.0      14.7
 lin (nH)                  135       223       80
 rt (kOhm)                 2.19      2.46      1.89
 tau_p (ns)                25.6      25.6      25.6
+ref_gain                  0.201     0.206     0.194
+tau_ref (ns)              86        105       69
+c_plate (pF)              4.39      7.55      0.88
+v_plate (mV)              34.3      29.7      45.9
+clamp at 1 uA (mV)        -388      -448      -398
 gain1                     1.094     1.088     1.087
 tau_1 (ns)                13.9      13.3      14.3
 tau_cr (ns)               13.4      13.2      13.6
@@ -68,16 +86,17 @@ ENI, chain (nA rms)       90.9      77.0      108.7
 ENI, model (nA rms)       86.1      71.0      103.7
 ======================== ========= ========= =========
 
-The model misses the 3% row at slow. Its own fit is not the cause: the chain's measured AC response,
-applied to the triangle, predicts 0.6235 V, and the model gives 0.6213 V. The transistors give 0.5965 V,
-4.3% less, and a 25 uA triangle scaled by ten gives 0.6250 V, so the chain compresses at full scale at
-slow. The compression is in the preamplifier and is dynamic. Its DC transfer at slow is straight to
-250 uA within 1.5%, but for a 250 uA step OUTPRE first runs ahead of ten times the 25 uA step and then
-sags to 0.953 of it about 100 ns after the edge, recovering over some 300 ns. In the same run the
-booster's output moves 0.44 times as far as ten times its small-signal swing, because the common-gate
-device runs in weak inversion. A linear model cannot follow this, so the row stays open until the model
-carries that large-signal path. The linearity row on the transistors is met at slow (0.74%) because a
-best-fit line takes up most of a smooth compression.
+Without the off plates the model reads 0.6213 V at slow, 4.14% above the chain. At slow the found code
+leaves 27 of 31 units of CT's switched part off, the largest share at any corner, and OUTPRE falls
+furthest, so the plates clamp hardest there. For the 250 uA triangle at slow the chain's OUTPRE - REFPRE
+peaks 3.4% below ten times the 25 uA one, stage 1 adds 0.4% and stage 2 0.6%. The model carries the
+first part and keeps the stages linear. It also keeps the preamplifier's input linear, although the
+common-gate device runs in weak inversion and its input resistance falls at full scale, which lets the
+chain's detector current run up to 4% ahead of the scaled small-signal one during the rise. The rest of
+the error at slow is these three terms.
+
+The ``ref_fit_error_pct`` figure reads 57 to 70%. REFPRE is one pole only in the shaper's band, and the
+largest error lies near 30 MHz, where REFPRE is a few percent of OUTPRE - REFPRE. It only moves the plates.
 
 The ENI of the model is 4.6 to 7.8% below the chain's. The three-term input noise does not follow the
 stages' own noise exactly, which is the larger part at every corner.

@@ -45,6 +45,10 @@ Rsens sens in {sensor_r}
 Cadcp outp 0 2p
 Cadcn outn 0 2p
 
+* CT alone at the same code, pulled down further than OUTPRE falls and brought back
+Vct ct 0 pwl(0 {{vdd-0.25}} {start} {{vdd-0.25}} {plate_fall_end} {{vdd-1.05}} {plate_hold_end} {{vdd-1.05}} {stop} {{vdd-0.25}})
+Xct ct vdd code0 code1 code2 code3 code4 0 0 0 0 0 vdd 0 fe_capdac_gnd {ct_size}
+
 .control
 set num_threads=1
 .include {root}/benches/inc/sar.inc
@@ -64,6 +68,7 @@ alterparam tri_on = 1
 reset
 tran 0.2n {stop}
 write chain_tran.raw v(outp) v(outn)
+write chain_plates.raw v(ct) i(vct) v(xct.xbit0.x) v(xct.xbit1.x) v(xct.xbit2.x) v(xct.xbit3.x) v(xct.xbit4.x)
 .endc
 .end
 """
@@ -133,6 +138,30 @@ def triangle_values() -> dict[str, float]:
     }
 
 
+def ct_size(netlist: Path) -> str:
+    """CT's size as the preamplifier instantiates it."""
+    for line in netlist.read_text(errors="replace").splitlines():
+        words = line.split()
+        if words and words[0] == "XCT" and words[-2] == "fe_capdac_gnd" and words[-1].startswith("cnom="):
+            return words[-1]
+    raise BenchError(f"{netlist} has no CT array (XCT ... fe_capdac_gnd cnom=...)")
+
+
+def fit_plates(folder: Path, code: int) -> dict[str, float]:
+    """The off plates of CT and their clamp, from the array's own run at the found code."""
+    off = [bit for bit in range(5) if not (code >> bit) & 1]
+    if not off:
+        return {"c_plate": 0.0, "i_plate": 1e-15, "v_plate": 30e-3, "plate_fit_error_pct": 0.0}
+    run = read_vectors(folder / "chain_plates.raw")
+    time = np.real(run["time"])
+    inside = (time >= TRIANGLE_START - 10e-9) & (time <= TRIANGLE_START + RECORD_LENGTH)
+    plate = np.real(run[f"v(xct.xbit{off[-1]}.x)"])
+    clamp = fit.fit_plate_clamp(time[inside], np.real(run["v(ct)"])[inside], -np.real(run["i(vct)"])[inside],
+                                plate[inside])
+    return {"c_plate": clamp.capacitance, "i_plate": clamp.saturation_current, "v_plate": clamp.slope,
+            "plate_fit_error_pct": clamp.error_pct}
+
+
 def differential_peak(path: Path) -> tuple[float, float, np.ndarray, np.ndarray]:
     vectors = read_vectors(path)
     time = vectors["time"]
@@ -175,6 +204,12 @@ def fit_chain(folder: Path) -> tuple[dict[str, float], dict[str, float]]:
     rin, lin, input_error = fit.fit_input(frequency, detector)
     pre, _ = fit.fit_block(frequency, preamp / detector, fit.amplifier,
                            [3e3, 25e-9, 1e-9], [100, 1e-9, 1e-12], [1e5, 1e-6, 1e-6])
+    if pre.sign != -1:
+        raise BenchError("OUTPRE - REFPRE does not fall with detector current")
+    reference, _ = fit.fit_block(frequency, node["v(xdut.xchain.refpre)"] / preamp, fit.lowpass,
+                                 [0.2, 70e-9], [1e-3, 1e-9], [10, 1e-5])
+    if reference.sign != 1:
+        raise BenchError("REFPRE does not follow OUTPRE")
     first, _ = fit.fit_block(frequency, stage1 / preamp, fit.stage,
                              [1.2, 15e-9, 0.3e-9], [0.1, 1e-9, 1e-13], [10, 1e-6, 1e-7])
     coupled = frequency <= COUPLING_BAND_TOP
@@ -202,6 +237,8 @@ def fit_chain(folder: Path) -> tuple[dict[str, float], dict[str, float]]:
         "rt": pre.gain,
         "tau_p": pre.taus[0],
         "tau_pre_amp": pre.taus[1],
+        "ref_gain": reference.gain,
+        "tau_ref": reference.taus[0],
         "gain1": first.gain,
         "tau_1": first.taus[0],
         "tau_unity1": first.taus[1],
@@ -218,6 +255,7 @@ def fit_chain(folder: Path) -> tuple[dict[str, float], dict[str, float]]:
     quality = {
         "input_fit_error_pct": input_error,
         "preamp_fit_error_pct": pre.gain_error_pct,
+        "ref_fit_error_pct": reference.gain_error_pct,
         "stage1_fit_error_pct": first.gain_error_pct,
         "coupling_spread_pct": coupling_spread,
         "stage2_fit_error_pct": second.gain_error_pct,
@@ -255,6 +293,11 @@ def figures(parameters: dict[str, float], quality: dict[str, float], chain: tupl
         "rt_kohm": parameters["rt"] * 1e-3,
         "tau_p_ns": parameters["tau_p"] * 1e9,
         "tau_pre_amp_ns": parameters["tau_pre_amp"] * 1e9,
+        "ref_gain": parameters["ref_gain"],
+        "tau_ref_ns": parameters["tau_ref"] * 1e9,
+        "c_plate_pf": parameters["c_plate"] * 1e12,
+        "v_plate_mv": parameters["v_plate"] * 1e3,
+        "plate_1ua_mv": -parameters["v_plate"] * np.log1p(1e-6 / parameters["i_plate"]) * 1e3,
         "gain1": parameters["gain1"],
         "tau_1_ns": parameters["tau_1"] * 1e9,
         "tau_unity1_ns": parameters["tau_unity1"] * 1e9,
@@ -286,11 +329,17 @@ def main() -> int:
     sensor = {"sensor_c": fit.SENSOR_CAPACITANCE, "sensor_r": fit.SENSOR_RESISTANCE}
 
     chain_deck = folder / "chain.sp"
-    chain_deck.write_text(CHAIN_DECK.format(header=header, netlist=netlist, root=ROOT, **triangle, **sensor))
+    plates = {"ct_size": ct_size(Path(netlist)), "plate_fall_end": TRIANGLE_START + 50e-9,
+              "plate_hold_end": TRIANGLE_START + 200e-9}
+    chain_deck.write_text(CHAIN_DECK.format(header=header, netlist=netlist, root=ROOT, **triangle, **sensor,
+                                            **plates))
     run_ngspice(chain_deck, folder / "chain.log")
 
     parameters, quality = fit_chain(folder)
     parameters["code"] = found_code(folder / "chain.log")
+    clamp = fit_plates(folder, int(parameters["code"]))
+    quality["plate_fit_error_pct"] = clamp.pop("plate_fit_error_pct")
+    parameters.update(clamp)
     (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
     corner = {"corner": environment("SIGNOFF_CORNER"), "vdd": float(environment("SIGNOFF_VDD")),
               "temp": float(temperature)}
