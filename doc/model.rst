@@ -56,8 +56,8 @@ their mean. Because one trim code sets every array, the row ``shaper_tau_spread`
 Results
 -------
 
-Commit RESULTS_COMMIT, ``signoff sim signoff/frontend.toml model --corner CORNER --samples 0``, transistor
-side on the schematic with stage 1's extraction. Each run took 35 to 50 s.
+Commit 0aa6b49, ``signoff sim signoff/frontend.toml model --corner CORNER --samples 0``, transistor
+side on the schematic with stage 1's extraction. Each run took 42 to 46 s.
 
 ======================== ========= ========= =========
 Figure                    tt        slow      fast
@@ -83,7 +83,7 @@ tau_2 (ns)                15.4      15.6      15.7
 tau_unity2 (ns)           4.2       6.0       2.9
 tau_spread_pct            8.1       11.2      8.1
 ENI, chain (nA rms)       90.9      77.0      108.7
-ENI, model (nA rms)       86.1      71.0      103.7
+ENI, model (nA rms)       86.9      71.9      103.9
 ======================== ========= ========= =========
 
 Without the off plates the model reads 0.6213 V at slow, 4.14% above the chain. At slow the found code
@@ -98,7 +98,7 @@ the error at slow is these three terms.
 The ``ref_fit_error_pct`` figure reads 57 to 70%. REFPRE is one pole only in the shaper's band, and the
 largest error lies near 30 MHz, where REFPRE is a few percent of OUTPRE - REFPRE. It only moves the plates.
 
-The ENI of the model is 4.6 to 7.8% below the chain's. The three-term input noise does not follow the
+The ENI of the model is 4.4 to 6.5% below the chain's. The three-term input noise does not follow the
 stages' own noise exactly, which is the larger part at every corner.
 
 Long records
