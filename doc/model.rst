@@ -108,7 +108,7 @@ Long records
 45 s at tt). The figures below come from the model at commit 435bf9c, fitted at tt.
 
 The full linearity sweep has 101 triangles from 0 to 250 uA in 2.5 uA steps. It reads 0.5810 V at full
-scale and an INL of 1e-10%. The model is linear, so the sweep checks the record and its measurement,
+scale and an INL of 1e-10%. That model had no plate clamp and was linear, so the sweep checks the record and its measurement,
 and the chain's nonlinearity is that of the transistor linearity row.
 
 The pile-up record has 1000 triangles of random height (uniform, 25 to 250 uA) at Poisson times, seed
