@@ -317,3 +317,16 @@ Model agreement at slow, first attempt
   scaled small-signal step and then sags to 0.953 of it about 100 ns after the edge, while the booster's
   output swings only 0.44 of its scaled small-signal value. A linear model cannot follow this, and the
   linearity row (0.69% at slow) sees only part of a gain that falls steadily with amplitude.
+
+Off plates of CT clamping below VSS at slow
+  The second attempt found the cause of the 4.14%. At code 4, 27 of CT's 31 switched units are off,
+  and their bottom plates float on the off NMOS switches. On the 250 uA triangle OUTPRE falls 0.57 V,
+  the plates follow it to about -0.52 V, where the off switches start to conduct from VSS, and the
+  charge they take from then on feeds the common-gate device in place of RT and CT. OUTPRE - REFPRE
+  then peaks 3.4% below ten times its 25 uA peak, and the plates return about 86 mV above VSS over
+  microseconds (probes of the preamplifier at 25 and 250 uA). The model now carries the off plates as
+  a capacitance in series with a diode-like clamp, fitted from a transient of CT alone at the code
+  found, with OUTPRE rebuilt from a one-pole REFPRE. It reads 0.43% at tt, 2.73% at slow and 0.56% at
+  fast (model bench at commit 0aa6b49). The circuit itself is unchanged: switching CT's bits at the
+  plate that faces OUTPRE, or holding the off plates at VSS, would remove the clamp, and would need
+  the corners and the trim rows run again.
