@@ -1,6 +1,6 @@
-"""Markdown table of the sign-off figures by corner, for the README.
+"""Table of the sign-off figures by corner, in Markdown for the README or reStructuredText for the datasheet.
 
-Usage: python3 tools/results_table.py build/signoff/frontend/spec/values.csv
+Usage: python3 tools/results_table.py build/signoff/frontend/spec/values.csv [--rst]
 """
 
 import collections
@@ -48,7 +48,7 @@ def worst(row: dict, values: list[float]) -> str:
     return f"{values[0]:.4g}"
 
 
-def main(values_path: str) -> None:
+def table_rows(values_path: str) -> list[list[str]]:
     root = Path(__file__).resolve().parents[1]
     values = collections.defaultdict(lambda: collections.defaultdict(list))
     netlists = collections.defaultdict(set)
@@ -61,8 +61,7 @@ def main(values_path: str) -> None:
     pending = (root / "signoff/pending").read_text()
     drawn = drawn_cells(root)
 
-    print("| Row | Limit | tt | slow | fast | Netlist | Status |")
-    print("|---|---|---|---|---|---|---|")
+    rows = []
     for row in load_rows(root):
         name = row["name"]
         bounds = []
@@ -81,10 +80,36 @@ def main(values_path: str) -> None:
         else:
             status = "met"
         label = netlist_label(netlists[name], drawn)
-        print(f"| {name} | {limit} | " + " | ".join(cells) + f" | {label} | {status} |")
+        if label and row.get("figure", "").startswith("model."):
+            label = "model against " + label
+        rows.append([name, limit, *cells, label, status])
+    return rows
+
+
+HEADER = ["Row", "Limit", "tt", "slow", "fast", "Netlist", "Status"]
+
+
+def markdown(rows: list[list[str]]) -> str:
+    lines = ["| " + " | ".join(HEADER) + " |", "|" + "---|" * len(HEADER)]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def restructured(rows: list[list[str]]) -> str:
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [HEADER, *rows]:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(lines)
+
+
+def main(argv: list[str]) -> None:
+    paths = [arg for arg in argv if not arg.startswith("--")]
+    if len(paths) != 1 or set(argv) - {paths[0], "--rst"}:
+        sys.exit(__doc__.strip())
+    rows = table_rows(paths[0])
+    print(restructured(rows) if "--rst" in argv else markdown(rows))
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit(__doc__.strip())
-    main(sys.argv[1])
+    main(sys.argv[1:])
