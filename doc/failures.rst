@@ -222,6 +222,9 @@ ENI at fast, third attempt of this landing
   19.6) and the reference 11.8 nA, so the row cannot be met from the preamplifier with these shaper
   impedance levels. The next lever is the shaper's own resistors, which the plan prices at about 0.25 mA
   for halving R_d and R_f2.
+  With stage 1 drawn and extracted, and C_c and C_f2 4% short, the whole sign-off run reads 109.9 nA
+  at fast, 89.9 nA at tt and 73.5 nA at slow (noise bench, stage 1 extracted), because the shorter
+  shaping passes a little more white noise. No further attempt was made there.
 
 NG filter capacitor too large for its diode
   A 3 pF NMOS capacitor on NG with 186 kOhm brought the NG line's noise to about 5 nA at fast, but left NG

@@ -3,7 +3,7 @@
 myshaperfrontend is an analog front end for SKY130, built as a hard macro beside a low-power
 microcontroller in dosimeters and optical particle counters. It takes detector current pulses of up to
 250 uA and gives the on-chip ADC a differential CR-(RC)^2 pulse with a 40 ns peaking time. It runs from
-1.62 to 1.98 V at -40 to 85 C and draws about 3.8 mA at 1.8 V.
+1.62 to 1.98 V at -40 to 85 C and draws about 3.9 mA at 1.8 V.
 
 A regulated common-gate preamplifier (the CMOS form of the super common base) takes the current. Two fully
 differential shaper stages, each a folded-cascode OTA with continuous-time common-mode feedback and one RC
@@ -32,63 +32,67 @@ the area and the main curves, is `doc/datasheet.rst`.
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/frontend.toml` in a clean clone, as CI runs it, on
-the schematic: every block as transistors with estimated wire loads, the sequencer RTL acting through
-d_cosim, and no layout extracted yet. The corners are tt (1.8 V, 27 C), slow (ss with high R and C, 1.62 V,
--40 C) and fast (ff with low R and C, 1.98 V, 85 C). Each cell is the worst value at that corner, over trim
-codes, detector currents or mismatch samples where the bench sweeps them. Rows follow the limits file, and
-the rows after flow_hold_slack are our own: the preamplifier's idle level and headroom, one trim step of
-every time constant, the peaking time on ten mismatch samples at slow and at fast with the sequencer's
-trim search acting, the preamplifier and a charge pulse at READY, and every reset pair under signal. The
-open rows are listed with their reasons in `signoff/pending`. The table is written by `python3
-tools/results_table.py build/signoff/frontend/spec/values.csv` from that run.
+The figures below come from one run of `signoff run signoff/frontend.toml` in a clean clone, as CI runs
+it. Stage 1 is simulated from its extracted layout (Magic's extraction with wiring capacitance, parallel
+fingers merged), and every other block from its schematic with estimated wire loads, with the sequencer
+RTL acting through d_cosim. The model rows compare the Verilog-A model with those transistors, and the
+sequencer's rows are logic runs and its OpenROAD flow. The corners are tt (1.8 V, 27 C), slow (ss with
+high R and C, 1.62 V, -40 C) and fast (ff with low R and C, 1.98 V, 85 C). Each cell is the worst value
+at that corner, over trim codes, detector currents or mismatch samples where the bench sweeps them. Rows
+follow the limits file, and the rows after flow_hold_slack are our own: the preamplifier's idle level
+and headroom, one trim step of every time constant, the peaking time on ten mismatch samples at slow and
+at fast with the sequencer's trim search acting, the preamplifier and a charge pulse at READY, every
+reset pair under signal, and the spread of the time constants fitted by the model. The open rows are
+listed with their reasons in `signoff/pending`. The table is written by `python3 tools/results_table.py
+build/signoff/frontend/spec/values.csv` from that run.
 
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| full_scale_typical | at least 0.54 and at most 0.66 V | 0.5873 |  |  | met |
-| full_scale | at least 0.45 and at most 0.75 V | 0.5873 | 0.6206 | 0.5172 | met |
-| peaking_time | at least 34 and at most 46 ns | 39.88 | 43.41 | 37.02 | met |
-| linearity | at most 1 % of full scale | 0.2869 | 0.7365 | 0.126 | met |
-| eni | at most 100 nA rms | 88.99 | 72.66 | 108.6 | missed (pending) |
-| eni_stretch | at most 60 nA rms | 88.99 | 72.66 | 108.6 | stretch, printed only |
-| wakeup | at most 2000 ns | 965.2 | 994.9 | 955.9 | met |
-| wakeup_stretch | at most 1000 ns | 965.2 | 994.9 | 955.9 | stretch, printed only |
-| supply_current | at most 4 mA | 3.822 |  |  | met |
-| powerdown_current | at most 1 uA |  |  | 0.2569 | met |
-| offset_yield | at least 0.95 |  | 1 (mean of 40 samples) |  | met |
-| pm_rgc | at least 50 deg | 77.23 | 77.87 | 79.53 | met |
-| pm_cm1 | at least 50 deg | 66.07 | 72.19 | 64 | met |
-| pm_cm2 | at least 50 deg | 79.23 | 88.74 | 78.68 | met |
-| pm_dm1 | at least 50 deg | 60.82 | 58.25 | 64.71 | met |
-| pm_dm2 | at least 50 deg | 75.02 | 72.9 | 76.12 | met |
-| reference_start | at most 500 ns | 283.8 | 319.4 | 261.5 | met |
-| reference_ramp_start | at least 1 | 1 | 1 | 1 | met |
-| model_agreement | at most 3 % |  |  |  | not built yet (pending) |
-| sequencer_bench | at most 0 |  |  |  | not built yet (pending) |
-| sequencer_reset | at most 0 |  |  |  | not built yet (pending) |
-| flow_violations | at most 0 |  |  |  | not built yet (pending) |
-| flow_setup_slack | at least 0 ns |  |  |  | not built yet (pending) |
-| flow_hold_slack | at least 0 ns |  |  |  | not built yet (pending) |
-| outpre_idle | at least 0.2 and at most 0.5 V | 0.2904 | 0.2902 | 0.2799 | met |
-| trim_step_min | at least 1.6 % | 2.131 | 2.676 | 1.616 | met |
-| trim_step_max | at most 3 % | 2.253 | 2.898 | 1.656 | met |
-| peaking_time_samples | at least 34 and at most 46 ns |  | 42.82 to 44.41 (10 samples) | 36.4 to 37.44 (10 samples) | met |
-| ready_outpre | at most 5 mV | 0.008 | 0.226 | 0.209 | met |
-| ready_refpre | at most 5 mV | 0.088 | 0.069 | 0.038 | met |
-| ready_pulse | at most 1 % | 0.003648 | 0.0002365 | 0.003513 | met |
-| booster_headroom | at least 50 mV | 435.3 | 177.2 | 613.2 | met |
-| reset_hold | at most 30 mV | 1.248 | 13.14 | 0.754 | met |
-| ready_baseline | at most 2 mV | 0.01077 | 0.06674 | 0.02867 | met |
+| Row | Limit | tt | slow | fast | Netlist | Status |
+|---|---|---|---|---|---|---|
+| full_scale_typical | at least 0.54 and at most 0.66 V | 0.5797 |  |  | schematic, fe_stage1 extracted | met |
+| full_scale | at least 0.45 and at most 0.75 V | 0.5797 | 0.6079 | 0.509 | schematic, fe_stage1 extracted | met |
+| peaking_time | at least 34 and at most 46 ns | 39.69 | 43.3 | 36.77 | schematic, fe_stage1 extracted | met |
+| linearity | at most 1 % of full scale | 0.1411 | 0.754 | 0.1037 | schematic, fe_stage1 extracted | met |
+| eni | at most 100 nA rms | 89.9 | 73.55 | 109.9 | schematic, fe_stage1 extracted | missed (pending) |
+| eni_stretch | at most 60 nA rms | 89.9 | 73.55 | 109.9 | schematic, fe_stage1 extracted | stretch, printed only |
+| wakeup | at most 2000 ns | 962.8 | 989.1 | 953.4 | schematic, fe_stage1 extracted | met |
+| wakeup_stretch | at most 1000 ns | 962.8 | 989.1 | 953.4 | schematic, fe_stage1 extracted | stretch, printed only |
+| supply_current | at most 4 mA | 3.867 |  |  | schematic, fe_stage1 extracted | met |
+| powerdown_current | at most 1 uA |  |  | 0.2566 | schematic, fe_stage1 extracted | met |
+| offset_yield | at least 0.95 |  | 1 (mean of 40 samples) |  | schematic, fe_stage1 extracted | met |
+| pm_rgc | at least 50 deg | 77.25 | 77.88 | 79.54 | schematic, fe_stage1 extracted | met |
+| pm_cm1 | at least 50 deg | 69.14 | 81.35 | 64.99 | schematic, fe_stage1 extracted | met |
+| pm_cm2 | at least 50 deg | 78.93 | 88.66 | 78.34 | schematic, fe_stage1 extracted | met |
+| pm_dm1 | at least 50 deg | 64.63 | 62.15 | 67.97 | schematic, fe_stage1 extracted | met |
+| pm_dm2 | at least 50 deg | 73.82 | 71.87 | 74.82 | schematic, fe_stage1 extracted | met |
+| reference_start | at most 500 ns | 283.8 | 319.4 | 261.5 | schematic, fe_stage1 extracted | met |
+| reference_ramp_start | at least 1 | 1 | 1 | 1 | schematic, fe_stage1 extracted | met |
+| model_agreement | at most 3 % | 0.4298 | 2.734 | 0.5639 | model against schematic, fe_stage1 extracted | met |
+| sequencer_bench | at most 0 | 0 |  |  | schematic, fe_stage1 extracted | met |
+| sequencer_reset | at most 0 | 0 |  |  | configured | met |
+| flow_violations | at most 0 | 0 |  |  | configured | met |
+| flow_setup_slack | at least 0 ns | 7.47 |  |  | configured | met |
+| flow_hold_slack | at least 0 ns | 0.158 |  |  | configured | met |
+| outpre_idle | at least 0.2 and at most 0.5 V | 0.3072 | 0.3039 | 0.2998 | schematic, fe_stage1 extracted | met |
+| trim_step_min | at least 1.6 % | 2.129 | 2.679 | 1.616 | schematic, fe_stage1 extracted | met |
+| trim_step_max | at most 3 % | 2.253 | 2.898 | 1.657 | schematic, fe_stage1 extracted | met |
+| peaking_time_samples | at least 34 and at most 46 ns |  | 42.71 to 44.31 (10 samples) | 36.34 to 37.2 (10 samples) | schematic, fe_stage1 extracted | met |
+| ready_outpre | at most 5 mV | 0.003 | 0.225 | 0.208 | schematic, fe_stage1 extracted | met |
+| ready_refpre | at most 5 mV | 0.092 | 0.071 | 0.04 | schematic, fe_stage1 extracted | met |
+| ready_pulse | at most 1 % | 0.01345 | 0.004066 | 0.003015 | schematic, fe_stage1 extracted | met |
+| booster_headroom | at least 50 mV | 435.1 | 62.35 | 613 | schematic, fe_stage1 extracted | met |
+| reset_hold | at most 30 mV | 1.33 | 11.87 | 0.7879 | schematic, fe_stage1 extracted | met |
+| ready_baseline | at most 2 mV | 0.08282 | 0.05644 | 0.02755 | schematic, fe_stage1 extracted | met |
+| shaper_tau_spread | at most 15 % | 8.108 | 11.21 | 8.084 | model against schematic, fe_stage1 extracted | met |
 
-The supply row is set at tt. The supply bench reads 2.44 mA at slow and 5.88 mA at fast (`signoff sim
-signoff/frontend.toml supply --corner slow` and `--corner fast`, schematic), because the reference current
-goes as T/R.
+The supply row is set at tt. The supply bench reads 2.43 mA at slow and 5.99 mA at fast (`signoff sim
+signoff/frontend.toml supply --corner slow` and `--corner fast`, stage 1 extracted), because the
+reference current goes as T/R.
 
 `signoff/stage1.toml` holds the drawn stage 1 to its own row, the smallest phase margin of its
-differential and common-mode loops on the block alone. fe_stage1 is not drawn yet, so the row is judged on
-the schematic only (60.6, 59.4 and 64.0 deg at tt, slow and fast, stage1_loops bench, whole run of that
-configuration) and stays open until the extracted netlist exists.
-The crossings of the specification's ranges, run outside CI, are recorded in `doc/crossings.rst`.
+differential and common-mode loops on the block alone, and to zero DRC errors and an LVS match. Its
+whole run in the same clean clone ends SIGNOFF PASS, with 64.3, 63.5 and 67.4 deg at tt, slow and fast
+(stage1_loops bench, extracted). The crossings of the specification's ranges, run outside CI on the
+schematic before stage 1 was drawn, are recorded in `doc/crossings.rst`.
 
 ## Layout
 
