@@ -73,19 +73,23 @@ write chain_plates.raw v(ct) i(vct) v(xct.xbit0.x) v(xct.xbit1.x) v(xct.xbit2.x)
 .end
 """
 
-MODEL_DECK = """\
-* model: the Verilog-A chain on the same sensor, triangle and load
-.param tri_on=1
-.temp {temp}
-
-Isens sens 0 dc 0 ac 1 pwl(0 0 {start} 0 {peak_time} {{tri_on*{current}}} {end} 0)
+# the sensor, the model and the ADC's load, shared with the long records
+MODEL_CHAIN = """\
 Csens sens 0 {sensor_c}
 Rsens sens in {sensor_r}
 Nchain in outp outn 0 fe_chain
 .model fe_chain fe_chain_model {parameters}
 Cadcp outp 0 2p
 Cadcn outn 0 2p
+"""
 
+MODEL_DECK = """\
+* model: the Verilog-A chain on the same sensor, triangle and load
+.param tri_on=1
+.temp {temp}
+
+Isens sens 0 dc 0 ac 1 pwl(0 0 {start} 0 {peak_time} {{tri_on*{current}}} {end} 0)
+""" + MODEL_CHAIN + """
 .control
 pre_osdi {osdi}
 set num_threads=1

@@ -16,7 +16,7 @@ import numpy as np
 from femeas import measure
 from femeas.raw import read_vectors
 from model import fit
-from model.bench import OSDI, BenchError, model_card, run_ngspice
+from model.bench import MODEL_CHAIN, OSDI, BenchError, model_card, run_ngspice
 
 RISE = 20e-9
 FALL = 450e-9
@@ -33,13 +33,7 @@ DECK = """\
 .temp {temp}
 Isens sens 0 pwl(
 {stimulus})
-Csens sens 0 {sensor_c}
-Rsens sens in {sensor_r}
-Nchain in outp outn 0 fe_chain
-.model fe_chain fe_chain_model {parameters}
-Cadcp outp 0 2p
-Cadcn outn 0 2p
-
+""" + MODEL_CHAIN + """
 .control
 pre_osdi {osdi}
 set num_threads=1
