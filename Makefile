@@ -34,7 +34,8 @@ $(BUILD)/layout/fe_stage1.gds: layout/fe_stage1.tcl
 	test -s $@
 
 # Magic's extraction of stage 1, with its parallel fingers merged for the chain's benches
-$(BUILD)/layout/fe_stage1.sim.spice: $(BUILD)/layout/fe_stage1.gds tools/merge_parallel.py
+$(BUILD)/layout/fe_stage1.sim.spice: $(BUILD)/layout/fe_stage1.gds cells/fe_stage1.spice cells/fe_capdac_hi.spice \
+		tools/merge_parallel.py layout/extract.toml
 	signoff extract layout/extract.toml fe_stage1
 	$(PYTHON) tools/merge_parallel.py $(BUILD)/extracted/fe_stage1.spice $@
 
