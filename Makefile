@@ -65,7 +65,7 @@ $(BUILD)/crossings/%.txt: | seq layout
 		--samples 0 --out $(BUILD)/crossings/run.$* > $@.part 2>&1; echo "exit status $$?" >> $@.part; mv $@.part $@
 
 # what CI runs: the tests, then the whole sign-off of each configuration
-check: test layout
+check: test model
 	signoff run signoff/frontend.toml
 	signoff run signoff/stage1.toml
 	@echo "Open items (signoff/pending):"
@@ -81,9 +81,6 @@ model: $(BUILD)/model/fe_chain.osdi
 $(BUILD)/model/fe_chain.osdi: model/fe_chain.va
 	@mkdir -p $(dir $@)
 	$(OPENVAF) $< -o $@
-
-# the model bench needs the compiled model
-check: model
 
 # long records on the model, outside CI: the model bench fits the chain at one corner, and the
 # linearity sweep and the pile-up record run on those parameters; doc/model.rst records them
