@@ -17,7 +17,7 @@ XMND NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.
 * 3.5 pF on PG at slow). L = 2 keeps each capacitor's channel RC near 1 ns.
 * 279 kOhm and 3.4 pF of PMOS gate (3.35 pF at fast, 3.49 at slow)
 XRFP IB PG VSS sky130_fd_pr__res_high_po w=0.35 l=300
-XCFPM VDD PG VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 m=30 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCFPM VDD PG VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 m=30 mult=30 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * PG sits at 0.44 V at slow, where the NMOS conducts (780 Ohm), and at 0.96 V at fast, where the
 * PMOS helps (1.4 and 6.7 kOhm). Their charges at RST release partly cancel.
 XMBYP IB RSTE PG VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -25,7 +25,7 @@ XMBYPP IB RSTEB PG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * 279 kOhm and 1.2 pF of NMOS gate; a larger capacitor leaves NG short of NB at RST release at slow,
 * because the 1/2 diode has only about 35 uS
 XRFN NB NG VSS sky130_fd_pr__res_high_po w=0.35 l=300
-XCFNM VSS NG VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCFNM VSS NG VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 m=8 mult=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * NG sits near 0.90 V at ss and -40 C, where no switch on the substrate conducts, so this one sits in
 * its own p-well tied to NB (9.5 kOhm there)
 XMBYN NB RSTE NG NB sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -38,20 +38,20 @@ XMRIN RSTEB RSTE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2
 * L = 0.5 for flicker noise and gain; wide, so its VGS and with it IN stay near 0.58 V at slow.
 * 0.75 mA, because its channel noise referred to IN and that of its load lead the preamplifier's
 * share of the ENI at fast (33.5 and 18.5 nA rms at 0.5 mA).
-XMB BO IN VSS BB sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=288 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMB BO IN VSS BB sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=288 mult=288 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 75 times the bias diode, 0.75 mA; L stays 0.5, so the gate line can slew in reset
-XMBL BO PG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=75 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMBL BO PG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=75 mult=75 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * common-gate device
 * wide, so it stays in weak inversion up to its quiescent current plus 250 uA
-XMCG OUTPRE CGG IN IN sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=60 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCG OUTPRE CGG IN IN sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=60 mult=60 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * quiescent sink at IN, 60 uA, which is also the common-gate device's idle current; 4/4 rather than
 * 2/2 for a quarter of the flicker noise power
-XMNS IN NG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNS IN NG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PMOS source at OUTPRE, about 86 uA, so OUTPRE idles 0.23 to 0.26 V below VDD over the corners
-XMPS OUTPRE PG VDD VDD sky130_fd_pr__pfet_01v8 w=8.4 l=0.5 m=9 ad=2.44 as=2.44 pd=17.38 ps=17.38
+XMPS OUTPRE PG VDD VDD sky130_fd_pr__pfet_01v8 w=8.4 l=0.5 m=9 mult=9 ad=2.44 as=2.44 pd=17.38 ps=17.38
 
 * RT, 6.5 kOhm drawn, so a steady 250 uA at slow leaves the common-gate device above IN
 XRT VDD OUTPRE VSS sky130_fd_pr__res_high_po w=1.41 l=27.4
@@ -67,9 +67,9 @@ XCT OUTPRE VDD C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac_gnd cnom=10.
 XRTR VDD REFPRE VSS sky130_fd_pr__res_high_po w=1.41 l=15.2
 XRBR REFPRE REFB VSS sky130_fd_pr__res_high_po w=1.41 l=116
 XMRB REFB PDBI VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPSR REFPRE PG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPSR REFPRE PG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=6 mult=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 25 pF, so REFPRE's noise falls off below the shaper's band
-XCR1 REFPRE VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=20
+XCR1 REFPRE VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=20 mult=20
 
 * booster body bias
 * The booster sits in its own p-well, forward biased by 0.14 VDD, which lowers its VGS and with it IN
@@ -82,7 +82,7 @@ XMBRT BRT RSTEB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 XRBRT BRT BB VSS sky130_fd_pr__res_high_po w=3.5 l=170
 XRBRB BB BRB VSS sky130_fd_pr__res_high_po w=3.5 l=27.6
 XMBRB BRB RSTE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCBB VDD BB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 m=12 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCBB VDD BB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 m=12 mult=12 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * power-down clamps
 XMPU1 IB PDBI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,27 +1,27 @@
-* fe_stage1: first shaper stage, gain 1.2 with one RC integration
+* fe_stage1: first shaper stage, gain 1.5 with one RC integration
 
 .subckt fe_stage1 VDD VSS INP INN OUTP OUTN IB VCM1 RSTE RSTEB C0B C1B C2B C3B C4B SP SN SPG SNG CMO CMG
 
 * input and feedback network, inverting: INP feeds SN, whose feedback comes from OUTP
 * Each resistor is drawn as two series strips, and every strip has its own pair of heads (about
 * 221 Ohm at 1.41 um wide in the kit's model), so the strips are shorter than half the single
-* length that set the values: 2 x 5.29 gives the 11.801 um strip's 2.94 kOhm, 2 x 6.59 the
-* 14.4022 um strip's 3.52 kOhm, and 2 x 20.49 the 41.9712 um strip's 41.8 kOhm.
+* length that set the values: 2 x 5.29 gives the 11.801 um strip's 2.94 kOhm, 2 x 8.55 gives
+* 4.40 kOhm, and 2 x 20.49 the 41.9712 um strip's 41.8 kOhm.
 * R_in1 2.9k, wide strips for matching
 XRINP1 INP RINP VSS sky130_fd_pr__res_high_po w=1.41 l=5.29
 XRINP2 RINP SN VSS sky130_fd_pr__res_high_po w=1.41 l=5.29
 XRINN1 INN RINN VSS sky130_fd_pr__res_high_po w=1.41 l=5.29
 XRINN2 RINN SP VSS sky130_fd_pr__res_high_po w=1.41 l=5.29
-* R_f1 3.5k, gain 1.2
-XRFP1 SN RFP VSS sky130_fd_pr__res_high_po w=1.41 l=6.59
-XRFP2 RFP OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=6.59
-XRFN1 SP RFN VSS sky130_fd_pr__res_high_po w=1.41 l=6.59
-XRFN2 RFN OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=6.59
-* C_f1 array, 3.57 pF of plate area at code 15.5. The drawn array adds about 5 fF of wiring across each
-* unit plate (154 fF from OUTP to SN alone), so the plates are 6% smaller than the 3.80 pF that set
-* R_f1 C_f1 to about 13.7 ns before the layout, and the extracted stage keeps that time constant.
-XCFP OUTP SN C0B C1B C2B C3B C4B fe_capdac_hi cnom=3.40p
-XCFN OUTN SP C0B C1B C2B C3B C4B fe_capdac_hi cnom=3.40p
+* R_f1 4.4k, gain 1.5, the most that keeps the outputs' differential peak near 0.9 V at slow
+XRFP1 SN RFP VSS sky130_fd_pr__res_high_po w=1.41 l=8.55
+XRFP2 RFP OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=8.55
+XRFN1 SP RFN VSS sky130_fd_pr__res_high_po w=1.41 l=8.55
+XRFN2 RFN OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=8.55
+* C_f1 array, 2.81 pF of plate area at code 15.5. The drawn array adds about 0.2 pF of wiring across it
+* whatever the plate size (154 fF from OUTP to SN alone at the first drawing), so the plates are 7.5%
+* smaller than the 3.04 pF that keeps R_f1 C_f1 at about 13.4 ns with R_f1 at 4.4k.
+XCFP OUTP SN C0B C1B C2B C3B C4B fe_capdac_hi cnom=2.68p
+XCFN OUTN SP C0B C1B C2B C3B C4B fe_capdac_hi cnom=2.68p
 
 * reset: outputs together and summing nodes together, C_f stays charged
 * The nodes idle near VCM1, inside the band where switches on the substrate are off at ss and -40 C,
@@ -54,14 +54,14 @@ XMNVP VBP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 XMPVD VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.5 ad=1.044 as=1.044 pd=7.78 ps=7.78
 
 * input pair, 960/0.15 in weak inversion, 440 uA each for a gm of 10.2 mS
-XMINP FOLDN SPG TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 m=48 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMINN FOLDP SNG TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 m=48 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMINP FOLDN SPG TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 m=48 mult=48 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMINN FOLDP SNG TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 m=48 mult=48 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * tail, 80 x unit, 895 uA at the tail drain voltage
-XMTAIL TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMTAIL TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=16 mult=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * top sources, 47 x unit, about 400 uA of the 650 uA needed, so the CMFB pair sits balanced at VCM1
-XMTOPP FOLDP IB VDD VDD sky130_fd_pr__pfet_01v8 w=47 l=0.5 m=8 ad=13.63 as=13.63 pd=94.58 ps=94.58
-XMTOPN FOLDN IB VDD VDD sky130_fd_pr__pfet_01v8 w=47 l=0.5 m=8 ad=13.63 as=13.63 pd=94.58 ps=94.58
+XMTOPP FOLDP IB VDD VDD sky130_fd_pr__pfet_01v8 w=47 l=0.5 m=8 mult=8 ad=13.63 as=13.63 pd=94.58 ps=94.58
+XMTOPN FOLDN IB VDD VDD sky130_fd_pr__pfet_01v8 w=47 l=0.5 m=8 mult=8 ad=13.63 as=13.63 pd=94.58 ps=94.58
 * CMFB-controlled top sources, 6.2 x the CMFB diode, about 240 uA at balance; wide for the same
 * VDSAT as the fixed ones
 XMTOPCP FOLDP CMG VDD VDD sky130_fd_pr__pfet_01v8 w=280 l=0.5 ad=81.2 as=81.2 pd=560.58 ps=560.58

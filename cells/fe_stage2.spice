@@ -42,19 +42,19 @@ XMNVP VBP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.5
 XMPVD VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
 * input pair, 300/0.15, wide for a low VGS at VCM = 0.81 V
-XMINP FOLDN SPG TAILP VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 m=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMINN FOLDP SNG TAILN VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 m=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMINP FOLDN SPG TAILP VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 m=15 mult=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMINN FOLDP SNG TAILN VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 m=15 mult=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * one tail per side, 32 x unit, 302 uA at tt, with R_deg 152 Ohm between the sources. The pair then
 * has about the transconductance of a single 415 uA tail, so the loop crossover and the noise
 * bandwidth set by XCD stay, but it stays linear further while a full-scale edge steers most of a
 * side's current. R_deg carries no DC, so it costs no headroom.
-XMTAILP TAILP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMTAILN TAILN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMTAILP TAILP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=16 mult=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMTAILN TAILN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=16 mult=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XRDEG TAILP TAILN VSS sky130_fd_pr__res_high_po w=5.73 l=1.4
 
 * top sources, 48.75 x unit, 431 uA at tt
-XMTOPP FOLDP IB VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 m=13 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XMTOPN FOLDN IB VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 m=13 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMTOPP FOLDP IB VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 m=13 mult=13 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMTOPN FOLDN IB VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 m=13 mult=13 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * CMFB-controlled top sources, 4.4 x the CMFB diode, about 140 uA at balance
 XMTOPCP FOLDP CMG VDD VDD sky130_fd_pr__pfet_01v8 w=70 l=0.5 ad=20.3 as=20.3 pd=140.58 ps=140.58
 XMTOPCN FOLDN CMG VDD VDD sky130_fd_pr__pfet_01v8 w=70 l=0.5 ad=20.3 as=20.3 pd=140.58 ps=140.58
