@@ -24,7 +24,8 @@ Cadcn outn 0 2p
 
 .control
 set filetype=binary
-tran 0.1n 11.7u
+save v(outp) v(outn) v(xdut.xchain.outpre) v(in) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4)
+tran 0.1n 11.7u 0 0.5n
 let code_found = (v(code4)*16 + v(code3)*8 + v(code2)*4 + v(code1)*2 + v(code0))/v(vdd)
 meas tran code_at_ready find code_found at=1.95u
 let code = floor(code_at_ready + 0.5)

@@ -13,6 +13,7 @@ Cadcp outp 0 2p
 Cadcn outn 0 2p
 
 .control
+save v(outp) v(outn)
 tran 1n 2u
 let vdiff = v(outp) - v(outn)
 meas tran v_off avg vdiff from=1.8u to=2u

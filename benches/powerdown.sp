@@ -14,6 +14,7 @@ Cadcn outn 0 2p
 
 * long enough for the decoupled bias nodes to drift to their leakage levels
 .control
+save i(vdd)
 tran 10n 20u
 meas tran i_off avg i(vdd) from=15u to=20u
 let ipd = -i_off*1e6

@@ -17,7 +17,8 @@ Cadcn outn 0 2p
 
 .control
 set filetype=binary
-tran 0.05n 3.3u
+save v(outp) v(outn) v(ready) v(in) v(xdut.xchain.outpre) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4)
+tran 0.1n 3.3u 0 0.5n
 meas tran ready_at when v(ready)=0.9 rise=1
 let code_found = (v(code4)*16 + v(code3)*8 + v(code2)*4 + v(code1)*2 + v(code0))/v(vdd)
 meas tran code_at_ready find code_found at=1.95u

@@ -25,6 +25,7 @@ Cadcp outp 0 2p
 Cadcn outn 0 2p
 
 .control
+save v(xdut.out1p) v(xdut.out1n) v(s1sp) v(s1sn) v(xdut.xcr.xp) v(xdut.xcr.xn) v(s2sp) v(s2sn) v(outp) v(outn) v(xdut.outpre) v(xdut.refpre)
 tran 2n 1.5u
 let out1_diff = v(xdut.out1p) - v(xdut.out1n)
 let sum1_diff = v(s1sp) - v(s1sn)

@@ -16,6 +16,7 @@ Cadcp outp 0 2p
 Cadcn outn 0 2p
 
 .control
+save i(vdd)
 tran 1n 2u
 meas tran i_idle avg i(vdd) from=1.6u to=2u
 let idd = -i_idle*1000

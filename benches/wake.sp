@@ -13,7 +13,8 @@ Cadcp outp 0 2p
 Cadcn outn 0 2p
 
 .control
-tran 0.1n 3.5u
+save v(outp) v(outn) v(rst) v(ready) v(xdut.xchain.outpre) v(xdut.xchain.refpre) v(vdd)
+tran 0.1n 3.5u 0 0.5n
 let vdiff = v(outp) - v(outn)
 meas tran v_final avg vdiff from=3.3u to=3.5u
 meas tran rst_off when v(rst)=0.9 fall=1
