@@ -770,7 +770,7 @@ proc s1::part_res {} {
         [expr {$xinp + 1.4}] $yarray 5.29 1.89]
     set yfeedback [expr {[lindex [dict get $input box] 3] + 1.0}]
     set feedback [s1::res_row res_rf sky130_fd_pr__res_high_po_1p41 \
-        [expr {$xinp + 1.4}] $yfeedback 6.59 1.89]
+        [expr {$xinp + 1.4}] $yfeedback 8.55 1.89]
     set yupper [expr {[lindex [dict get $sense box] 3] + 0.85}]
     set ytaps [list 0.5 $ymid $yupper]
     set youtn [expr {$yupper + 0.8}]
@@ -1123,7 +1123,7 @@ proc s1::caps_switches {side order x} {
         set nf [expr {1 << $k}]
         set half [expr {$nf == 1 ? 0.22 : 0.24 * $nf}]
         set d [s1::dev sw$side$k sky130_fd_pr__pfet_01v8 [expr {$first + $half}] $devy \
-            w 3.07 l 0.15 nf $nf guard 0]
+            w 2.42 l 0.15 nf $nf guard 0]
         set cols [dict get $d sd]
         s1::strap $d 0 $ys
         s1::strap $d 1 $yd
@@ -1190,9 +1190,9 @@ proc s1::part_caps {} {
         }
         for {set j 0} {$j < $nrow} {incr j} {
             set y [s1::caps_y $j]
-            # the plate is drawn 0.095 um right of the column's origin, so that its contact column to
+            # the plate is drawn 0.445 um right of the column's origin, so that its contact column to
             # the bottom plate stays where the wiring expects it
-            s1::dev cap_${i}_$j sky130_fd_pr__cap_mim_m3_1 [expr {$x + 0.095}] $y w 6.195 l 6.195
+            s1::dev cap_${i}_$j sky130_fd_pr__cap_mim_m3_1 [expr {$x + 0.445}] $y w 5.50 l 5.50
             set kind d
             if {$i > 0 && $i < $ncol - 1 && $j > 0 && $j < $nrow - 1} {
                 set kind [string index [lindex $map [expr {$nrow - 2 - $j}]] [expr {$i - 1}]]
@@ -1201,7 +1201,7 @@ proc s1::part_caps {} {
             # dummy, bottom plate's contact column joined to the column's top plates
             if {$kind eq "d"} {
                 s1::rect metal4 [expr {$x + 2.0}] [expr {$y - 3.8}] [expr {$x + 4.105}] \
-                    [expr {$y - 3.15}]
+                    [expr {$y - 2.85}]
                 continue
             }
 
