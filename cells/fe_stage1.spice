@@ -25,12 +25,16 @@ XCFN OUTN SP C0B C1B C2B C3B C4B fe_capdac_hi cnom=2.68p
 
 * reset: outputs together and summing nodes together, C_f stays charged
 * The nodes idle near VCM1, inside the band where switches on the substrate are off at ss and -40 C,
-* so both halves sit in their own wells tied to VCM1 (outputs) or SN (summing nodes). The PMOS carry
+* so both halves sit in their own wells tied to VCM1 (outputs) or to a summing node. The PMOS carry
 * the current there, about 0.5 kOhm across the outputs and 0.7 kOhm across the summing nodes.
 XMRON OUTP RSTE OUTN VCM1 sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMROP OUTP RSTEB OUTN VCM1 sky130_fd_pr__pfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58
-XMRSN SP RSTE SN SN sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMRSP SP RSTEB SN SN sky130_fd_pr__pfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.58 ps=400.58
+* The summing nodes' switch is split in two tubs, one tied to SN and one to SP, so that the tubs'
+* capacitance to the substrate loads both nodes alike.
+XMRSNA SP RSTE SN SN sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMRSNB SP RSTE SN SP sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMRSPA SP RSTEB SN SN sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
+XMRSPB SP RSTEB SN SP sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
 
 * bias, all mirrored from the IB diode (10 uA sunk by fe_bias)
 * unit devices carry 10 uA; L = 0.5 for mirror accuracy

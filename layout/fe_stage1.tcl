@@ -747,12 +747,16 @@ proc s1::part_res {} {
     set yresetb 1.4
 
     # reset switches in their tubs, 6.3 um apart
-    set tubout [s1::res_tub res_mo $keep $keep 12]
+    # The summing nodes' switches are split in halves, one tub tied to SN and one to SP, so that the
+    # tubs' capacitance to the substrate loads both nodes alike.
+    set tubout [s1::res_tub res_mo $keep $keep 4 12]
     set xtubsum [expr {ceil(([dict get $tubout x2] + 6.3) * 20.0) / 20.0}]
-    set tubsum [s1::res_tub res_ms $xtubsum $keep 20]
-    set xsn [expr {[dict get $tubsum xend] + 0.7}]
+    set tubsum [s1::res_tub res_ms $xtubsum $keep 2 10]
+    set xtubsp [expr {ceil(([dict get $tubsum x2] + 6.3) * 20.0) / 20.0}]
+    set tubsp [s1::res_tub res_mp $xtubsp $keep 2 10]
+    set xsn [expr {[dict get $tubsp xend] + 0.7}]
     set xsp [expr {$xsn + 0.8}]
-    set xvss [expr {[dict get $tubsum x2] + $keep - 0.3}]
+    set xvss [expr {[dict get $tubsp x2] + $keep - 0.3}]
 
     # channels
     set xgap [expr {([dict get $tubout x2] + $xtubsum) / 2.0}]
@@ -870,11 +874,16 @@ proc s1::part_res {} {
     s1::vw metal2 $xoutnleft [dict get $tubout ylowstop] $youtn 0.3
     s1::vw metal2 $xoutpleft [dict get $tubout yhighstop] $youtp 0.3
 
-    # SN and SP verticals
+    # SN and SP verticals, each tub's upper taps out to its own node
+    # The SN tub's tie crosses the SP tub on metal2, and the SP tub's crosses SN's vertical on metal1.
     s1::vw metal2 $xsn [dict get $tubsum yhighstop] $youtn 0.3
     s1::vw metal2 $xsp [dict get $tubsum ylowstop] $youtp 0.3
-    s1::via v1 $xsn [dict get $tubsum ytaptop]
-    s1::hw metal1 [dict get $tubsum xtapend] $xsn [dict get $tubsum ytaptop] 0.34
+    set ytie [dict get $tubsum ytaptop]
+    set xt [expr {[dict get $tubsum xtapend] - 0.3}]
+    s1::via v1 $xt $ytie
+    s1::hw metal2 [expr {$xt - 0.15}] [expr {$xsn + 0.15}] $ytie 0.3
+    s1::via v1 $xsp $ytie
+    s1::hw metal1 [dict get $tubsp xtapend] $xsp $ytie 0.34
 
     # tub straps out to the verticals
     set xstart [dict get $tubout xstart]
@@ -892,7 +901,8 @@ proc s1::part_res {} {
 
     # reset gates down to the bottom band
     set drops [list [dict get $tubout gaten] $yreset [dict get $tubsum gaten] $yreset \
-        [dict get $tubout gatep] $yresetb [dict get $tubsum gatep] $yresetb]
+        [dict get $tubsp gaten] $yreset [dict get $tubout gatep] $yresetb \
+        [dict get $tubsum gatep] $yresetb [dict get $tubsp gatep] $yresetb]
     foreach {gate y} $drops {
         lassign $gate x ygate
         s1::via v1 $x $ygate 0 0 0.03 0.06
@@ -903,8 +913,8 @@ proc s1::part_res {} {
     set xresetr [lindex [dict get $tubsum gaten] 0]
     set xresetbl [lindex [dict get $tubout gatep] 0]
     set xresetbr [lindex [dict get $tubsum gatep] 0]
-    s1::hw metal1 $xresetl $xresetr $yreset 0.3
-    s1::hw metal1 $xresetbl $xresetbr $yresetb 0.3
+    s1::hw metal1 $xresetl [lindex [dict get $tubsp gaten] 0] $yreset 0.3
+    s1::hw metal1 $xresetbl [lindex [dict get $tubsp gatep] 0] $yresetb 0.3
 
     # bottom pins
     set x [expr {$xresetl + 3.0}]
@@ -1001,11 +1011,11 @@ proc s1::res_exit {h level x} {
     s1::hw metal2 [expr {min($x, [s1::cx $h]) - 0.15}] [expr {max($x, [s1::cx $h]) + 0.15}] $y 0.3
 }
 
-# A reset switch pair in a deep n-well tub whose lower left corner is at x y. The NMOS (4 fingers of
+# A reset switch pair in a deep n-well tub whose lower left corner is at x y. The NMOS (nn fingers of
 # 10/0.15) sits in the isolated p-well hole at the left, the PMOS (nf fingers of 10/0.15) in the
 # n-well ring to its right, and taps tie hole and ring together. Both devices have their sources
 # strapped at the two upper heights and their drains at the two lower ones.
-proc s1::res_tub {name x y nf} {
+proc s1::res_tub {name x y nn nf} {
     set yc [expr {$y + 7.6}]
     set y2 [expr {$y + 15.2}]
     set hx1 [expr {$x + 1.05}]
@@ -1015,7 +1025,7 @@ proc s1::res_tub {name x y nf} {
 
     # devices
     set n [s1::dev ${name}n sky130_fd_pr__nfet_01v8 [expr {$x + 2.65}] $yc \
-        w 10 l 0.15 nf 4 guard 0]
+        w 10 l 0.15 nf $nn guard 0]
     set width [expr {$nf * 0.48 + 0.65}]
     set p [s1::dev ${name}p sky130_fd_pr__pfet_01v8 [expr {$hx2 + 0.1 + $width / 2.0}] $yc \
         w 10 l 0.15 nf $nf guard 0]
