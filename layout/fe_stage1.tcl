@@ -210,6 +210,13 @@ proc s1::tap {kind x1 x2 y} {
     s1::rect metal1 [expr {$x1 + 0.11}] [expr {$y - 0.17}] [expr {$x2 - 0.11}] [expr {$y + 0.17}]
 }
 
+# a vertical substrate tap strip at x from y1 to y2, contacts up to local interconnect only
+proc s1::vtap {x y1 y2} {
+    s1::rect psd [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
+    s1::rect psc [expr {$x - 0.085}] [expr {$y1 + 0.12}] [expr {$x + 0.085}] [expr {$y2 - 0.12}]
+    s1::rect locali [expr {$x - 0.17}] [expr {$y1 + 0.04}] [expr {$x + 0.17}] [expr {$y2 - 0.04}]
+}
+
 # Join the contact columns of a MOSFET to a horizontal metal2 strap at height y: every column whose
 # index has the given parity (0 = even columns, the sources of a generator device; 1 = odd, drains)
 # gets a via1 at y, and the strap runs from the first to the last of them, width w. The vias keep the
@@ -291,26 +298,39 @@ proc s1::part_ota {} {
     set pfet sky130_fd_pr__pfet_01v8
 
     # vertical wires: signal corridors beside the core, then supplies and bias
+    # The supply spines carry the whole stage from the bottom pins, so each is as wide as twice the
+    # current at fast needs at 0.65 mA/um of first metal. The bias column left of them moves with
+    # their width (dx).
     set xtail 32.0; set xfold 33.3; set xgate 34.6; set xcmg 35.7
-    set xvss -36.4; set xvdd -38.6; set xvddr 37.0
-    set xnbias -40.0; set xvbp -40.8; set xvbn -41.6; set xib -42.4; set xnbiasd -43.2
+    set wvss 8.0; set wvdd 7.6
+    set xvss [expr {-35.6 - $wvss / 2}]
+    set xvdd [expr {$xvss - $wvss / 2 - 0.6 - $wvdd / 2}]
+    set dx [expr {$xvdd - $wvdd / 2 + 39.4}]
+    set xvddr 37.0
+    set xnbias [expr {-40.0 + $dx}]; set xvbp [expr {-40.8 + $dx}]; set xvbn [expr {-41.6 + $dx}]
+    set xib [expr {-42.4 + $dx}]; set xnbiasd [expr {-43.2 + $dx}]
     set xcmtail 45.0; set xcma 45.8; set xcmo 46.6
     set xright 47.6
     set core 31.2
 
     # rows
     set ytap0 1.6; set ytail 2.5
-    set ytap1 8.4; set yin0 9.8; set ytap2 19.3; set yin1 20.8
-    set ywell 30.2; set ytap3 30.7; set ytop 31.6
-    set ytap4 51.3; set ypc 52.2; set ywelltop 56.2; set youtp 56.4
-    set ync 57.6; set ytap5 62.5
+    set ytap1 8.4; set yin0 9.8; set ytap2 19.3; set yin1 20.8; set yring 30.2
+    set ywell 31.2; set ytap3 31.7; set ytop 32.6
+    set ytap4 52.3; set ypc 53.2; set ywelltop 57.2; set youtp 57.4
+    set ync 58.6; set ytap5 63.5
 
     # ---- taps
-    foreach y [list $ytap0 $ytap1 $ytap2 $ytap5] {
+    # The input pair sits in a ring of substrate taps: the rows below, between and above its two
+    # rows, and a contact strip on local interconnect up each side.
+    foreach y [list $ytap0 $ytap1 $ytap2 $yring $ytap5] {
         s1::tap ptap -$core $core $y
         s1::hw metal2 $xvss $core $y 0.34
-        s1::ota_drop $xvss $y 1.6 0.34
+        s1::ota_drop $xvss $y $wvss 0.34
         s1::ota_vias [expr {-$core + 0.4}] [expr {$core - 0.4}] $y 0.06 0
+    }
+    foreach s {-1 1} {
+        s1::vtap [expr {$s * 31.15}] [expr {$ytap1 - 0.25}] [expr {$yring + 0.25}]
     }
     foreach y [list $ytap0 $ytap1 $ytap2] {
         s1::tap ptap 38.2 44.4 $y
@@ -322,7 +342,7 @@ proc s1::part_ota {} {
         s1::tap ntap -$core $core $y
         s1::tap ntap 38.2 43.6 $y
         s1::hw metal2 $xvdd 43.6 $y 0.34
-        s1::ota_drop $xvdd $y 1.6 0.34
+        s1::ota_drop $xvdd $y $wvdd 0.34
         s1::ota_drop $xvddr $y 1.0 0.34
         s1::ota_vias [expr {-$core + 0.4}] [expr {$core - 0.4}] $y 0.06 0
         s1::ota_vias 38.6 43.2 $y 0.06 0
@@ -335,7 +355,7 @@ proc s1::part_ota {} {
     foreach {y net} {3.15 VSS 4.35 TAIL 5.55 VSS 6.75 TAIL} {
         if {$net eq "VSS"} {
             s1::ota_tie $d [s1::ota_cols $d 0] $y 1.0 $xvss 44.31
-            s1::ota_drop $xvss $y 1.6 1.0
+            s1::ota_drop $xvss $y $wvss 1.0
         } else {
             s1::ota_tie $d [s1::ota_cols $d 1] $y 1.0 -$xtail $xtail
             s1::ota_drop -$xtail $y 1.0 1.0
@@ -344,7 +364,7 @@ proc s1::part_ota {} {
     }
     # NBIAS along the bottom, from the resistor to the CMFB tail
     set ynbias $yg
-    s1::hw metal2 -47.6 44.31 $ynbias 0.3
+    s1::hw metal2 [expr {-47.6 + $dx}] 44.31 $ynbias 0.3
     s1::ota_drop $xnbias $ynbias 0.5 0.3
 
     # ---- input pair, common centroid, with dummies at the row ends
@@ -466,7 +486,7 @@ proc s1::part_ota {} {
                 s1::ota_tie $dc [s1::ota_cols $dc 0] $y 2.6 $xvdd $xvddr
                 s1::ota_tie $dt [s1::ota_cols $dt 0] $y 2.6 $xvdd $xvddr
                 if {$s < 0} {
-                    s1::ota_drop $xvdd $y 1.6 2.6
+                    s1::ota_drop $xvdd $y $wvdd 2.6
                     s1::ota_drop $xvddr $y 1.0 2.6
                 }
             } else {
@@ -524,7 +544,7 @@ proc s1::part_ota {} {
         s1::ota_drop [expr {$s * $xtail}] $yout5 1.0 1.05
         s1::vw metal1 [expr {$s * $xtail}] [expr {$yout - 0.75}] [expr {$yout5 + 0.525}] 1.0
     }
-    s1::ota_drop $xvss $yvss5 1.6 1.05
+    s1::ota_drop $xvss $yvss5 $wvss 1.05
     set ynb5 [expr {$ync - 0.275}]
     set yvbn [expr {$ync + 4.275}]
     s1::hw metal2 $xnbias 19.85 $ynb5 0.3
@@ -600,26 +620,26 @@ proc s1::part_ota {} {
     s1::vw metal1 $xvddr [expr {$ytap3 - 0.17}] [expr {$ytap4 + 0.17}] 1.0
 
     # ---- bias: resistor, NMOS diodes and mirrors, PMOS mirrors from IB
-    set xb -45.0
-    set r [s1::dev xrnf sky130_fd_pr__res_high_po_0p35 -47.6 16.51 l 25.8635 guard 0]
+    set xb [expr {-45.0 + $dx}]
+    set r [s1::dev xrnf sky130_fd_pr__res_high_po_0p35 [expr {-47.6 + $dx}] 16.51 l 25.8635 guard 0]
     set yhead [s1::cy [lindex [dict get $r all] end]]
-    s1::via v1 -47.6 $yhead 0.26 0.26
-    s1::hw metal2 -47.6 $xnbiasd $yhead 0.38
+    s1::via v1 [expr {-47.6 + $dx}] $yhead 0.26 0.26
+    s1::hw metal2 [expr {-47.6 + $dx}] $xnbiasd $yhead 0.38
     s1::ota_drop $xnbiasd $yhead 0.4 0.38
-    s1::via v1 -47.6 $ynbias 0.26 0.26
+    s1::via v1 [expr {-47.6 + $dx}] $ynbias 0.26 0.26
     s1::ota_drop $xnbias $ynbias 0.5 0.3
 
     foreach y {3.4 13.7} {
-        s1::tap ptap -46.2 -44.0 $y
-        s1::hw metal2 -45.8 $xvss $y 0.34
-        s1::ota_vias -45.6 -44.4 $y 0.06 0
-        s1::ota_drop $xvss $y 1.6 0.34
+        s1::tap ptap [expr {-46.2 + $dx}] [expr {-44.0 + $dx}] $y
+        s1::hw metal2 [expr {-45.8 + $dx}] $xvss $y 0.34
+        s1::ota_vias [expr {-45.6 + $dx}] [expr {-44.4 + $dx}] $y 0.06 0
+        s1::ota_drop $xvss $y $wvss 0.34
     }
     # VBN diode, 0.7/2: drain and gate joined beside the contact column
     set d [s1::dev xmnvd $nfet $xb 5.0 w 0.7 l 2 nf 1 guard 0]
     lassign [dict get $d sd] c0 c1
     s1::ota_tie $d 0 5.0 0.38 [s1::cx $c0] $xvss
-    s1::ota_drop $xvss 5.0 1.6 0.38
+    s1::ota_drop $xvss 5.0 $wvss 0.38
     lassign [s1::ota_gbar $d gt] y
     s1::rect metal1 [expr {[lindex $c1 0] - 0.2}] 5.2 [expr {[lindex $c1 2] + 0.03}] [expr {$y + 0.115}]
     s1::via v1 $xb $y 0.26 0.26 0.06 0
@@ -628,7 +648,7 @@ proc s1::part_ota {} {
     # NBIASD diode and the VBP sink
     foreach inst {xmnnb xmnvp} yd {7.0 10.6} dnet [list $xnbiasd $xvbp] gnet [list $xnbiasd $xnbias] {
         set d [s1::dev $inst $nfet $xb [expr {$yd + 1}] w 2 l 0.5 nf 2 guard 0]
-        s1::ota_tie $d {0 2} [expr {$yd + 0.5}] 0.8 -45.9 $xvss
+        s1::ota_tie $d {0 2} [expr {$yd + 0.5}] 0.8 [expr {-45.9 + $dx}] $xvss
         s1::ota_drop $xvss [expr {$yd + 0.5}] 1.6 0.8
         s1::ota_tie $d 1 [expr {$yd + 1.5}] 0.8 $xb $dnet
         s1::ota_drop $dnet [expr {$yd + 1.5}] 0.4 0.8
@@ -638,16 +658,16 @@ proc s1::part_ota {} {
         s1::ota_drop $gnet $y 0.4 0.3
     }
 
-    s1::rect nwell -46.5 33.2 -43.5 54.5
+    s1::rect nwell [expr {-46.5 + $dx}] 33.2 [expr {-43.5 + $dx}] 54.5
     foreach y {33.9 53.8} {
-        s1::tap ntap -46.0 -44.0 $y
-        s1::hw metal2 -45.8 $xvdd $y 0.34
-        s1::ota_vias -45.6 -44.4 $y 0.06 0
-        s1::ota_drop $xvdd $y 1.6 0.34
+        s1::tap ntap [expr {-46.0 + $dx}] [expr {-44.0 + $dx}] $y
+        s1::hw metal2 [expr {-45.8 + $dx}] $xvdd $y 0.34
+        s1::ota_vias [expr {-45.6 + $dx}] [expr {-44.4 + $dx}] $y 0.06 0
+        s1::ota_drop $xvdd $y $wvdd 0.34
     }
     foreach inst {xmpib xmpnb xmpvn} yd {35.0 40.2 45.4} dnet [list $xib $xnbiasd $xvbn] {
         set d [s1::dev $inst $pfet $xb [expr {$yd + 2}] w 4 l 0.5 nf 2 guard 0]
-        s1::ota_tie $d {0 2} [expr {$yd + 0.8}] 1.2 -46.1 $xvdd
+        s1::ota_tie $d {0 2} [expr {$yd + 0.8}] 1.2 [expr {-46.1 + $dx}] $xvdd
         s1::ota_drop $xvdd [expr {$yd + 0.8}] 1.6 1.2
         s1::ota_tie $d 1 [expr {$yd + 2.8}] 1.2 $xb $dnet
         s1::ota_drop $dnet [expr {$yd + 2.8}] 0.4 1.2
@@ -657,8 +677,8 @@ proc s1::part_ota {} {
         s1::ota_drop $xib $y 0.5 0.3
     }
     set d [s1::dev xmpvd $pfet $xb 51.5 w 1.8 l 0.5 nf 2 guard 0]
-    s1::ota_tie $d {0 2} 51.05 0.7 -46.1 $xvdd
-    s1::ota_drop $xvdd 51.05 1.6 0.7
+    s1::ota_tie $d {0 2} 51.05 0.7 [expr {-46.1 + $dx}] $xvdd
+    s1::ota_drop $xvdd 51.05 $wvdd 0.7
     s1::ota_tie $d 1 51.95 0.7 $xb $xvbp
     s1::ota_drop $xvbp 51.95 0.5 0.7
     lassign [s1::ota_gbar $d gt] y
@@ -670,19 +690,24 @@ proc s1::part_ota {} {
     s1::vw metal1 -$xgate 0.3 [expr {$yspg + 0.15}] 0.6
     s1::vw metal1 $xgate 0.3 [expr {$ysng + 0.15}] 0.6
     s1::vw metal1 $xcmg 0.3 [expr {$ycmg + 0.15}] 0.6
-    s1::vw metal1 $xvss 0.3 [expr {$ytap5 + 0.17}] 1.6
-    s1::vw metal1 $xvdd 0.3 [expr {53.8 + 0.17}] 1.6
+    s1::vw metal1 $xvss 0.1 [expr {$ytap5 + 0.17}] $wvss
+    s1::vw metal1 $xvdd 0.1 [expr {53.8 + 0.17}] $wvdd
     s1::vw metal1 $xnbias [expr {$ynbias - 0.15}] [expr {$ynb5 + 0.15}] 0.5
-    s1::vw metal1 $xvbp 11.7 [expr {$y + 0.15}] 0.5
+    s1::vw metal1 $xvbp 11.7 [expr {max($y, $yvbp) + 0.15}] 0.5
     s1::vw metal1 $xvbn 5.4 [expr {$yvbn + 0.15}] 0.5
     s1::vw metal1 $xib 0.3 49.9 0.5
     s1::vw metal1 $xnbiasd 8.1 43.4 0.4
     foreach {name x w xp} [list SPG -$xgate 0.6 -34.4 SNG $xgate 0.6 34.6 CMG $xcmg 0.6 35.9 \
-            CMO $xcmo 0.5 $xcmo IB $xib 0.5 $xib VSS $xvss 1.6 -36.4 VDD $xvdd 1.6 -38.7] {
-        set wp [expr {$name in {VSS VDD} ? 2.0 : 1.0}]
+            CMO $xcmo 0.5 $xcmo IB $xib 0.5 $xib] {
         s1::via v1 $x 0.6 [expr {$w - 0.12}] 0.4
         s1::via v2 $x 0.6 [expr {$w - 0.12}] 0.4
-        s1::pin $name metal3 [expr {$xp - $wp / 2}] 0 [expr {$xp + $wp / 2}] 1.0
+        s1::pin $name metal3 [expr {$xp - 0.5}] 0 [expr {$xp + 0.5}] 1.0
+    }
+    # supply pins as wide as their spines, the cut arrays inside the pin
+    foreach {name x w} [list VSS $xvss $wvss VDD $xvdd $wvdd] {
+        s1::via v1 $x 0.5 [expr {$w - 0.12}] 0.6 0.06 0
+        s1::via v2 $x 0.5 [expr {$w - 0.12}] 0.6 0.06 0
+        s1::pin $name metal3 [expr {$x - $w / 2}] 0 [expr {$x + $w / 2}] 1.0
     }
 }
 
@@ -775,7 +800,7 @@ proc s1::part_res {} {
     set yfeedback [expr {[lindex [dict get $input box] 3] + 1.0}]
     set feedback [s1::res_row res_rf sky130_fd_pr__res_high_po_1p41 \
         [expr {$xinp + 1.4}] $yfeedback 8.55 1.89]
-    set yupper [expr {[lindex [dict get $sense box] 3] + 0.85}]
+    set yupper [expr {max([lindex [dict get $sense box] 3], [lindex [dict get $feedback box] 3]) + 0.85}]
     set ytaps [list 0.5 $ymid $yupper]
     set youtn [expr {$yupper + 0.8}]
     set youtp [expr {$youtn + 0.7}]
@@ -1403,10 +1428,34 @@ proc s1::top {} {
     set caps [s1::place fe_stage1_caps caps 0 [expr {$ota_top + 3.0}]]
 
     # Resistors' top edge to the arrays' bottom edge, on metal3 tracks joined by metal4 drops. The two
-    # rows of pins come in opposite orders, so each net has its own track, and SN's track lies below
-    # OUTP's because SN's drop from the resistors sits under OUTP's pin on the arrays.
+    # rows of pins come in opposite orders, so each net has its own track. Where one net's drop from
+    # the resistors lies under another's pin on the arrays, its track must lie below the other's.
+    set nets {SN SP OUTP OUTN}
+    set below [dict create]
+    foreach net $nets {
+        dict set below $net {}
+        set xa [s1::cx [s1::pinrect $res $net top]]
+        foreach other $nets {
+            set xb [s1::cx [s1::pinrect $caps $other bottom]]
+            if {$other ne $net && abs($xa - $xb) < 2.6} { dict lappend below $other $net }
+        }
+    }
+    set order {}
+    while {[llength $order] < [llength $nets]} {
+        set next ""
+        foreach net $nets {
+            if {$net in $order} { continue }
+            set ready 1
+            foreach first [dict get $below $net] {
+                if {$first ni $order} { set ready 0 }
+            }
+            if {$ready} { set next $net; break }
+        }
+        if {$next eq ""} { error "no order of the tracks between the resistors and the arrays" }
+        lappend order $next
+    }
     set y [expr {[lindex [s1::pinrect $res SN top] 3] + 3.0}]
-    foreach net {SN SP OUTP OUTN} {
+    foreach net $order {
         set a [s1::pinrect $res $net top]
         set b [s1::pinrect $caps $net bottom]
         set xa [s1::cx $a]
@@ -1436,7 +1485,7 @@ proc s1::top {} {
     s1::hw metal4 [expr {[lindex $xs 0] - 1.0}] [expr {[lindex $xs 1] + 1.0}] $bus 2.0
 
     # ports
-    foreach net {VDD IB SPG SNG CMO CMG} {
+    foreach net {VDD VSS IB SPG SNG CMO CMG} {
         s1::toppin $ota $net
     }
     foreach net {INP INN RSTE RSTEB} {
@@ -1445,8 +1494,6 @@ proc s1::top {} {
     foreach net {C0B C1B C2B C3B C4B SN SP} {
         s1::toppin $caps $net
     }
-    s1::pin VSS metal4 [expr {[lindex $xs 0] - 1.0}] [expr {$bus - 1.0}] [expr {[lindex $xs 0] + 1.0}] \
-        [expr {$bus + 1.0}]
     foreach net {OUTP OUTN} {
         lassign [s1::pinrect $caps $net bottom] x1 -> x2
         s1::pin $net metal3 $x1 [expr {$track($net) - 1.0}] $x2 [expr {$track($net) + 1.0}]
