@@ -29,10 +29,23 @@ VZCM1 s1cmg s1cmo dc 0 ac {vin_cm1}
 IZCM1 0 s1cmg dc 0 ac {iin_cm1}
 VZCM2 s2cmg s2cmo dc 0 ac {vin_cm2}
 IZCM2 0 s2cmg dc 0 ac {iin_cm2}
-VZP1 s1spg s1sp dc 0 ac {vin_dm1/2}
-VZN1 s1sng s1sn dc 0 ac {vin_dm1/2} 180
+* stage 1's differential loop is closed inside the block through its SP-SPG and SN-SNG links (kit's
+* metal resistor): a current across a link is a series voltage of I R_link, and the current into the
+* drive side is the link's own, measured against a copy of the link carrying 1 A DC
+IVP1 s1sp s1spg dc 0 ac {vin_dm1/2}
+IVN1 s1sn s1sng dc 0 ac {vin_dm1/2} 180
 IZP1 0 s1spg dc 0 ac {iin_dm1/2}
 IZN1 0 s1sng dc 0 ac {iin_dm1/2} 180
+IRLREF 0 rlref dc 1
+RLREF rlref 0 sky130_fd_pr__res_generic_m1 w=1 l=2
+IRLV 0 rlv dc 0 ac {vin_dm1/2}
+RLV rlv 0 sky130_fd_pr__res_generic_m1 w=1 l=2
+ENP s1np s1spg rlv 0 -1
+ENN s1nn s1sng rlv 0 1
+BLP 0 s1lp i=(v(s1spg) - v(s1sp))/v(rlref)
+VZP1 s1lp 0 0
+BLN 0 s1ln i=(v(s1sng) - v(s1sn))/v(rlref)
+VZN1 s1ln 0 0
 VZP2 s2spg s2sp dc 0 ac {vin_dm2/2}
 VZN2 s2sng s2sn dc 0 ac {vin_dm2/2} 180
 IZP2 0 s2spg dc 0 ac {iin_dm2/2}
@@ -89,8 +102,8 @@ foreach codev 0 31 $&calibrated
     strcmp differs $loop dm1
     if $differs = 0
       set figname = pm_dm1_deg
-      set drvp = s1sp
-      set drvn = s1sn
+      set drvp = s1np
+      set drvn = s1nn
       set gatep = s1spg
       set gaten = s1sng
       set srcp = vzp1

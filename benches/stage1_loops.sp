@@ -36,10 +36,24 @@ VVG vg vcm 0
 * break points: series voltage and shunt current injection at the gate side of each loop
 VZCM1 cmg cmo dc 0 ac {vin_cm1}
 IZCM1 0 cmg dc 0 ac {iin_cm1}
-VZP1 spg sp dc 0 ac {vin_dm1/2}
-VZN1 sng sn dc 0 ac {vin_dm1/2} 180
+* The differential loop is closed inside the block through the SP-SPG and SN-SNG links (kit's metal
+* resistor). A current across a link is a series voltage of I R_link on its SP side, and the current
+* into that side is the link's own, (v(spg) - v(sp))/R_link. R_link comes from a copy of the link
+* at the same corner and temperature carrying 1 A DC, and the drive sides np and nn are rebuilt from it.
+IVP1 sp spg dc 0 ac {vin_dm1/2}
+IVN1 sn sng dc 0 ac {vin_dm1/2} 180
 IZP1 0 spg dc 0 ac {iin_dm1/2}
 IZN1 0 sng dc 0 ac {iin_dm1/2} 180
+IRLREF 0 rlref dc 1
+RLREF rlref 0 sky130_fd_pr__res_generic_m1 w=1 l=2
+IRLV 0 rlv dc 0 ac {vin_dm1/2}
+RLV rlv 0 sky130_fd_pr__res_generic_m1 w=1 l=2
+ENP np spg rlv 0 -1
+ENN nn sng rlv 0 1
+BLP 0 lp i=(v(spg) - v(sp))/v(rlref)
+VZP1 lp 0 0
+BLN 0 ln i=(v(sng) - v(sn))/v(rlref)
+VZN1 ln 0 0
 VZNONE none 0 0
 
 .control
@@ -55,8 +69,8 @@ foreach codev 0 16 31
       set gatep = cmg
       set srcp = vzcm1
     else
-      set drvp = sp
-      set drvn = sn
+      set drvp = np
+      set drvn = nn
       set gatep = spg
       set gaten = sng
       set srcp = vzp1

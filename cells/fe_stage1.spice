@@ -57,6 +57,12 @@ XMNVD VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=2 ad=0.203 as=0.203 pd=1.9
 XMNVP VBP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPVD VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.5 ad=1.044 as=1.044 pd=7.78 ps=7.78
 
+* The summing nodes reach the pair's gates inside the block, each through 2 um of 1 um wide first
+* metal drawn as the kit's metal resistor (about 0.25 Ohm), so that a loop bench can break the
+* differential loop there with a current source across the link.
+RLP SP SPG sky130_fd_pr__res_generic_m1 w=1 l=2
+RLN SN SNG sky130_fd_pr__res_generic_m1 w=1 l=2
+
 * input pair, 960/0.15 in weak inversion, 440 uA each for a gm of 10.2 mS
 XMINP FOLDN SPG TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 m=48 mult=48 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMINN FOLDP SNG TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 m=48 mult=48 ad=5.8 as=5.8 pd=40.58 ps=40.58

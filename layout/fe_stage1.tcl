@@ -902,7 +902,7 @@ proc s1::part_res {} {
     # SN and SP verticals, each tub's upper taps out to its own node
     # The SN tub's tie crosses the SP tub on metal2, and the SP tub's crosses SN's vertical on metal1.
     s1::vw metal2 $xsn [dict get $tubsum yhighstop] $youtn 0.3
-    s1::vw metal2 $xsp [dict get $tubsum ylowstop] $youtp 0.3
+    s1::vw metal2 $xsp 0.8 $youtp 0.3
     set ytie [dict get $tubsum ytaptop]
     set xt [expr {[dict get $tubsum xtapend] - 0.3}]
     s1::via v1 $xt $ytie
@@ -954,6 +954,17 @@ proc s1::part_res {} {
         s1::via v2 $x 0.8
         s1::pin $name metal3 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] 1.0
     }
+
+    # summing nodes down to the bottom edge for their links to the pair's gates
+    # SP comes down on its own vertical, SN on metal3 right of it.
+    s1::via v2 $xsp 0.8
+    s1::pin SP metal3 [expr {$xsp - 0.5}] 0 [expr {$xsp + 0.5}] 1.0
+    set xsn3 [expr {$xsp + 1.3}]
+    set ysn3 [expr {[dict get $tubsum yhighstop] + 1.5}]
+    s1::via v2 $xsn $ysn3
+    s1::hw metal3 [expr {$xsn - 0.2}] [expr {$xsn3 + 0.5}] $ysn3 0.4
+    s1::vw metal3 $xsn3 0 [expr {$ysn3 + 0.2}] 1.0
+    s1::pin SN metal3 [expr {$xsn3 - 0.5}] 0 [expr {$xsn3 + 0.5}] 1.0
 
     # left pins
     set y [expr {$yarray + 9.0}]
@@ -1471,6 +1482,23 @@ proc s1::top {} {
         }
         set track($net) $y
         set y [expr {$y + 3.0}]
+    }
+
+    # Summing nodes to the pair's gates under the block. Each joins its gate line through a link of
+    # first metal under the resistor marker, which extracts as the kit's metal resistor and lets the
+    # loop benches break the loop there.
+    foreach {net gate y} {SN SNG -6.5 SP SPG -9.0} {
+        set r [s1::pinrect $res $net bottom]
+        set x [s1::cx $r]
+        set xg [s1::cx [s1::pinrect $ota $gate bottom]]
+        set xw [expr {$x - 5.4}]
+        s1::vw metal3 $x [expr {$y - 0.5}] [lindex $r 3] 1.0
+        s1::stack 1 3 $x $y 0.8 0.8
+        s1::hw metal1 [expr {$xw - 0.6}] [expr {$x + 0.6}] $y 1.0
+        s1::rect rmetal1 [expr {$x - 4.5}] [expr {$y - 0.5}] [expr {$x - 2.5}] [expr {$y + 0.5}]
+        s1::stack 1 3 $xw $y 0.8 0.8
+        s1::hw metal3 [expr {$xg - 0.5}] [expr {$xw + 0.5}] $y 1.0
+        s1::vw metal3 $xg [expr {$y - 0.5}] 0.5 1.0
     }
 
     # VSS of the OTA and the resistors' taps joined on a metal4 bus under the block

@@ -3,10 +3,13 @@
 Every capacitor element (C...) inside the subcircuit with one terminal on a net counts with its full
 value, so coupling to other nets is included. Devices (MIM plates, MOSFETs) are not capacitors here.
 
-    python3 tools/net_capacitance.py build/layout/fe_stage1.sim.spice --subckt fe_stage1 SN SP
+    python3 tools/net_capacitance.py --netlist build/layout/fe_stage1.sim.spice SN SP
+
+Without --netlist it reads $SIGNOFF_NETLIST, as a command bench of the sign-off.
 """
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -70,10 +73,14 @@ def net_capacitance(text: str, subckt: str, nets: list[str]) -> dict[str, float]
 
 def main() -> None:
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("netlist", type=Path)
     parser.add_argument("nets", nargs=2)
+    parser.add_argument("--netlist", type=Path, default=None)
     parser.add_argument("--subckt", default="fe_stage1")
     args = parser.parse_args()
+    if args.netlist is None:
+        if not os.environ.get("SIGNOFF_NETLIST"):
+            sys.exit("no netlist: give --netlist or run under the sign-off")
+        args.netlist = Path(os.environ["SIGNOFF_NETLIST"])
     if not args.netlist.exists():
         sys.exit(f"no netlist {args.netlist}")
     try:
