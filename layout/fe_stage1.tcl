@@ -356,6 +356,7 @@ proc s1::part_ota {} {
         if {$net eq "VSS"} {
             s1::ota_tie $d [s1::ota_cols $d 0] $y 1.0 $xvss 44.31
             s1::ota_drop $xvss $y $wvss 1.0
+            s1::ota_sheet $xvss $wvss $y 1.0 44.31
         } else {
             s1::ota_tie $d [s1::ota_cols $d 1] $y 1.0 -$xtail $xtail
             s1::ota_drop -$xtail $y 1.0 1.0
@@ -545,6 +546,7 @@ proc s1::part_ota {} {
         s1::vw metal1 [expr {$s * $xtail}] [expr {$yout - 0.75}] [expr {$yout5 + 0.525}] 1.0
     }
     s1::ota_drop $xvss $yvss5 $wvss 1.05
+    s1::ota_sheet $xvss $wvss $yvss5 1.05 19.85
     set ynb5 [expr {$ync - 0.275}]
     set yvbn [expr {$ync + 4.275}]
     s1::hw metal2 $xnbias 19.85 $ynb5 0.3
@@ -734,6 +736,20 @@ proc s1::ota_tie {d idx y w xa xb} {
 # via1 where a horizontal metal2 wire, h tall, meets a vertical metal1 wire, w wide
 proc s1::ota_drop {x y w h} {
     s1::via v1 $x $y [expr {max(0.26, $w - 0.12)}] [expr {max(0.26, $h - 0.12)}]
+}
+
+# Third metal over a supply strap of second metal at height y, h tall, from a spine at x (w wide) out
+# to xb, with via2 over the spine's drop and stitches about every 4 um. The tail and the sinks draw
+# more at fast than a strap of second metal alone is rated for.
+proc s1::ota_sheet {x w y h xb} {
+    s1::via v2 $x $y [expr {$w - 0.12}] [expr {$h - 0.12}] 0.06 0
+    s1::hw metal3 [expr {$x - $w / 2.0}] $xb $y $h
+    set x1 [expr {$x + $w / 2.0 + 2.0}]
+    set x2 [expr {$xb - 0.6}]
+    set n [expr {max(1, int(($x2 - $x1) / 4.0))}]
+    for {set i 0} {$i <= $n} {incr i} {
+        s1::via v2 [expr {$x1 + ($x2 - $x1) * $i / double($n)}] $y 1.0 [expr {$h - 0.12}] 0.06 0
+    }
 }
 
 # first-metal bar through the gate contacts on one side (gt or gb) whose centres lie within x1..x2,
