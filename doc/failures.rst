@@ -333,3 +333,22 @@ Off plates of CT clamping below VSS at slow
   fast (model bench at commit 0aa6b49). The circuit itself is unchanged: switching CT's bits at the
   plate that faces OUTPRE, or holding the off plates at VSS, would remove the clamp, and would need
   the corners and the trim rows run again.
+
+Stage 1's supply pins past their current rating
+  As landed, stage 1's VDD and VSS each reached the stage through 4 via1 and 4 via2 cuts and a first-metal
+  spine 1.6 um wide, and VSS's port was a 2 um piece of its fourth-metal bus. The extracted stage draws
+  2.28 mA from VDD and 2.38 mA into VSS at fast, where the spine is rated for 1.04 mA (0.65 mA/um at
+  90 C). The row stage1_supply_density read 0.457 against its floor of 2 (VDD 0.457, VSS 1.26), in
+  `signoff sim signoff/stage1.toml stage1_supply --corner fast` on the layout of commit b2d4268 with the
+  bench, tools and configuration of commit 35fc146. The spines are now 7.6 um (VDD) and 8.0 um (VSS)
+  wide, each pin is as wide as its spine with 46 or 48 via1 and 19 or 20 via2 cuts inside it, and VSS's
+  port is its pin on third metal. The tail's and the sinks' second-metal supply straps carried 1.46 and
+  0.77 mA at fast against 1.3 and 0.68 mA of rating (operating point of the schematic at fast), so each
+  now has third metal over it.
+
+Summing nodes loaded unequally by their switch's tub
+  Both halves of the summing nodes' reset switch sat in one deep n-well tub tied to SN, whose
+  capacitance to the substrate loaded SN alone. The row stage1_sn_sp_balance read 454.0 fF on SN and
+  413.1 fF on SP, 9.91% against at most 5%, every capacitor on each net counted (`signoff sim
+  signoff/stage1.toml stage1_sn_sp --corner tt`, same layout and commits as above). The switch is now
+  split into two equal halves, one in a tub tied to SN and one in a tub tied to SP.
