@@ -98,19 +98,31 @@ schematic before stage 1 was drawn, are recorded in `doc/crossings.rst`.
 
 Stage 1 is drawn. `layout/fe_stage1.tcl` is one Magic script that places the kit's device generators
 and wires them by hand, and `make layout` builds `build/layout/fe_stage1.gds` from it. The stage is
-150.3 um by 165.9 um (24,930 um2, the area figure of the LVS check).
+173.2 um by 172.6 um (29,890 um2, the area figure of the LVS check).
 
 ![fe_stage1 layout](doc/fe_stage1_layout.png)
 
 The two C_f1 arrays fill the top, 124 unit plates inside a ring of dummies, with the P and N plates in
 columns of ABBA order so that both arrays and every trim bit share one centroid. Their ten PMOS
 switches sit in two n-wells below them, one tied to SN and one to SP. The OTA is below on the left.
-Its input pair is two rows of 120 fingers in P N N P over N P P N order with dummies at both ends, and
-the folded-cascode rows are mirrored about the pair's centre. The bias and the CMFB sit in columns at
-its sides. The resistors and the reset switches are on the right. Each resistor pair is a row of
-dummy, A, B, B, A, dummy strips, and each pair of reset switches sits in its own deep n-well tub whose
-ring and p-well are tied to the level that the switch works at (VCM1 for the outputs, SN for the
-summing nodes).
+Its input pair is two rows of 120 fingers in P N N P over N P P N order with dummies at both ends,
+inside a ring of substrate taps, and the folded-cascode rows are mirrored about the pair's centre. The
+bias and the CMFB sit in columns at its sides. The resistors and the reset switches are on the right.
+Each resistor pair is a row of dummy, A, B, B, A, dummy strips. The output reset switches sit in a deep
+n-well tub tied to VCM1, and the summing nodes' switch is split into two equal halves, one in a tub tied
+to SN and one in a tub tied to SP, so that both nodes carry the same capacitance (417.7 and 409.3 fF
+extracted).
+
+SP and SN reach the input pair's gates inside the block, each through 2 um of first metal drawn as the
+kit's metal resistor (about 0.25 Ohm). Magic extracts the link as a device, so the loop benches can
+still break stage 1's differential loop there, with a current source across the link as the series
+injection. VDD and VSS enter through first-metal spines 7.6 and 8.0 um wide, with 46 and 48 via1 cuts
+and 19 and 20 via2 cuts in their pins. `tools/supply_density.py` reads the pins' cuts and widths from
+the GDS and divides their rated current at 90 C by the extracted stage's own supply current at fast;
+the row stage1_supply_density holds that ratio at 2 or more. The kit ships no metal current ratings,
+so the tool takes 0.65 mA/um for first and second metal, 1.5 mA/um for third and fourth and 2.3 mA/um
+for fifth, which are open-source estimates and not foundry figures, with 0.29 mA a via1 cut and 0.48 mA
+a via2 cut.
 
 Magic writes every finger as its own device, which made the chain's benches four times slower.
 `tools/merge_parallel.py` turns the extraction into the netlist that the benches simulate: fingers
