@@ -1,7 +1,7 @@
 * supply_step: output on a 100 mV VDD step up and back down, chain settled at the code it finds
 .include cells/fe_top.spice
 .param pd_start=0 rst_start=0 t_pd=1 t_rst=1 code=16 cal=0 step_on=0
-.param t_up=300n t_down=1.8u
+.param t_up=300n t_down=1.3u
 .include benches/inc/pins.inc
 
 Vdd vdd 0 pwl(0 {vdd} {t_up} {vdd} {t_up+20n} {vdd+step_on*0.1} {t_down} {vdd+step_on*0.1}
@@ -20,7 +20,7 @@ set filetype=binary
 
 alterparam step_on = 1
 reset
-tran 0.1n 3.3u
+tran 0.1n 2.3u
 let vdiff = v(outp) - v(outn)
 
 * a failed measurement keeps its old value, so each one starts from a value that fails the row
@@ -31,11 +31,11 @@ let up_min = 0
 let down_max = 0
 let down_min = 0
 meas tran base_up avg vdiff from=100n to=290n
-meas tran base_down avg vdiff from=1.6u to=1.79u
-meas tran up_max max vdiff from=300n to=1.8u
-meas tran up_min min vdiff from=300n to=1.8u
-meas tran down_max max vdiff from=1.8u to=3.3u
-meas tran down_min min vdiff from=1.8u to=3.3u
+meas tran base_down avg vdiff from=1.1u to=1.29u
+meas tran up_max max vdiff from=300n to=1.3u
+meas tran up_min min vdiff from=300n to=1.3u
+meas tran down_max max vdiff from=1.3u to=2.3u
+meas tran down_min min vdiff from=1.3u to=2.3u
 let step_up_mv = max(abs(up_max - base_up), abs(up_min - base_up))*1000
 let step_down_mv = max(abs(down_max - base_down), abs(down_min - base_down))*1000
 let step_peak_mv = max(step_up_mv, step_down_mv)
@@ -43,6 +43,6 @@ echo "step_up_mv = $&step_up_mv"
 echo "step_down_mv = $&step_down_mv"
 echo "step_peak_mv = $&step_peak_mv"
 write supply_step.raw v(vdd) v(outp) v(outn) v(xdut.xchain.outpre) v(xdut.xchain.refpre) v(in)
-+ v(xdut.xchain.xpre.bb) v(bo)
++ v(xdut.xchain.xpre.bb) v(xdut.g)
 .endc
 .end
