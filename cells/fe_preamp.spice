@@ -46,9 +46,10 @@ XMBL BO PG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=75 mult=75 ad=2.32 as=2.3
 * wide, so it stays in weak inversion up to its quiescent current plus 250 uA
 XMCG OUTPRE CGG IN IN sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=60 mult=60 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* quiescent sink at IN, 60 uA, which is also the common-gate device's idle current; 4/4 rather than
-* 2/2 for a quarter of the flicker noise power
-XMNS IN NG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* quiescent sink at IN, 50 uA, which is also the common-gate device's idle current; L = 4 for low
+* flicker noise. 10 uA less than at first, so OUTPRE idles higher and the common-gate device keeps
+* its room at the full-scale peak.
+XMNS IN NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PMOS source at OUTPRE, about 86 uA, so OUTPRE idles 0.23 to 0.26 V below VDD over the corners
 XMPS OUTPRE PG VDD VDD sky130_fd_pr__pfet_01v8 w=8.4 l=0.5 m=9 mult=9 ad=2.44 as=2.44 pd=17.38 ps=17.38
@@ -56,33 +57,46 @@ XMPS OUTPRE PG VDD VDD sky130_fd_pr__pfet_01v8 w=8.4 l=0.5 m=9 mult=9 ad=2.44 as
 * RT, 6.5 kOhm drawn, so a steady 250 uA at slow leaves the common-gate device above IN
 XRT VDD OUTPRE VSS sky130_fd_pr__res_high_po w=1.41 l=27.4
 
-* CT, 10.8 pF at code 15.5 (1.05 cnom); fixed part to VDD, bits switched at VSS
-XCT OUTPRE VDD C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac_gnd cnom=10.33p
+* CT, 10.8 pF at code 15.5 (1.05 cnom), every plate to VDD
+* OUTPRE falls from near VDD, so the bits are switched at VDD. Off plates switched at VSS were driven
+* below VSS by a full-scale pulse and their switches conducted in reverse.
+XCT OUTPRE VDD C0B C1B C2B C3B C4B fe_capdac_vdd cnom=10.33p
 
 * replica for REFPRE
 * A divider and a PMOS source at the main path's current density. Its DC level follows OUTPRE's idle
 * through resistor ratios alone, and its DC resistance is half of RT, so REFPRE moves less when a
 * steady input moves the summing nodes of stage 1.
-* 3.6k to VDD and 27.5k to VSS, with 54 uA from the source
+* 3.6k to VDD and 38k to VSS, with 54 uA from the source; the bottom resistor follows the sink at
+* IN, so REFPRE idles with OUTPRE
 XRTR VDD REFPRE VSS sky130_fd_pr__res_high_po w=1.41 l=15.2
-XRBR REFPRE REFB VSS sky130_fd_pr__res_high_po w=1.41 l=116
+XRBR REFPRE REFB VSS sky130_fd_pr__res_high_po w=1.41 l=161.6
 XMRB REFB PDBI VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPSR REFPRE PG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=6 mult=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 25 pF, so REFPRE's noise falls off below the shaper's band
-XCR1 REFPRE VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=20 mult=20
+* An array on CT's code and law, all to VDD as CT is, so REFPRE follows a VDD step with OUTPRE's
+* time constant at every corner. About 19 pF at tt, where REFPRE's noise is already below the
+* shaper's band.
+XCR REFPRE VDD C0B C1B C2B C3B C4B fe_capdac_vdd cnom=18.6p
 
 * booster body bias
-* The booster sits in its own p-well, forward biased by 0.14 VDD, which lowers its VGS and with it IN
-* by about 60 mV at slow. The junction then passes under 1 uA at ff and 85 C. A 40 pF MOS
-* capacitor filters the divider's noise, and a ten times stiffer divider holds the node during reset.
-XMBBT BBT PDI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRBBT BBT BB VSS sky130_fd_pr__res_high_po w=0.35 l=170
-XRBBB BB VSS VSS sky130_fd_pr__res_high_po w=0.35 l=27.6
-XMBRT BRT RSTEB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRBRT BRT BB VSS sky130_fd_pr__res_high_po w=3.5 l=170
-XRBRB BB BRB VSS sky130_fd_pr__res_high_po w=3.5 l=27.6
-XMBRB BRB RSTE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCBB VDD BB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 m=12 mult=12 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* The booster sits in its own p-well, forward biased by about 0.25 V, which lowers its VGS and with
+* it IN. The level is a fraction of an NMOS diode's VGS on a mirrored current, so it does not follow
+* VDD, and it is larger when cold, where the stack is short of room, and smaller when hot, where the
+* junction leaks. IN follows BB by about 0.26, so the filter goes to VSS; to VDD it made a supply
+* step look like a detector charge.
+XMBBS BBD PG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMBBD BBD BBD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRBBT BBD BBS VSS sky130_fd_pr__res_high_po w=0.35 l=108
+XRBBB BBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=60
+* 200k and 10 pF, below the shaper's band
+XRBBF BBS BB VSS sky130_fd_pr__res_high_po w=0.35 l=215
+XCBB BB VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=8 mult=8
+* In reset a copy at four times the current drives BB directly, so the filter is charged at wake-up.
+XMBRS BRS PG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMBRE BRD RSTEB BRS VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBRD BRD BRD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRBRT BRD BRB VSS sky130_fd_pr__res_high_po w=1.41 l=108
+XRBRB BRB VSS VSS sky130_fd_pr__res_high_po w=1.41 l=60
+XMBRB BRB RSTE BB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * power-down clamps
 XMPU1 IB PDBI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
