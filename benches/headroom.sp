@@ -1,6 +1,6 @@
-* headroom: saturation margins of the preamplifier's stack at a steady 250 uA
+* headroom: saturation margins of the preamplifier's stack at a steady 250 uA and on a 250 uA triangle
 .include cells/fe_top.spice
-.param pd_start=0 rst_start=0 t_pd=1 t_rst=1 code=16 cal=0 idet=250u
+.param pd_start=0 rst_start=0 t_pd=1 t_rst=1 code=16 cal=0 idet=250u tri_on=0
 .include benches/inc/pins.inc
 
 Vdd vdd 0 {vdd}
@@ -9,6 +9,8 @@ Xdut vdd 0 in outp outn pd rst cal_rst cal_go cal_strobe code0 code1 code2 code3
 
 * sensor with a steady detector current, the loops bench's harshest point
 Isens sens 0 dc {idet}
+* and a triangle of 20 ns rise and 450 ns fall, off in the steady points
+Itri sens 0 pwl(0 0 100n 0 120n {tri_on*250u} 570n 0)
 Csens sens 0 100p
 Rsens sens in 50
 Cadcp outp 0 2p
@@ -80,5 +82,63 @@ foreach device booster cg source
   echo "{$device}_margin_mv = $&margin_mv"
   destroy $curplot
 end
+
+* Signal path judged on the model's VDS - VDSAT over the triangle, because a tangent at the device's
+* own point cannot see triode. The PMOS source is also judged at zero input, before the triangle.
+alterparam idet = 0
+alterparam tri_on = 1
+reset
+save all @m.xdut.xpre.xmb.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpre.xmb.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xpre.xmbl.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xpre.xmbl.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xpre.xmcg.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpre.xmcg.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xpre.xmns.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpre.xmns.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xpre.xmps.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xpre.xmps.msky130_fd_pr__pfet_01v8[vdsat]
+tran 0.1n 600n
+let window = time ge 100n
+let idle = time lt 95n
+let margin_booster = abs(@m.xdut.xpre.xmb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xpre.xmb.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_load = abs(@m.xdut.xpre.xmbl.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpre.xmbl.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_cg = abs(@m.xdut.xpre.xmcg.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xpre.xmcg.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_sink = abs(@m.xdut.xpre.xmns.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xpre.xmns.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_source = abs(@m.xdut.xpre.xmps.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpre.xmps.msky130_fd_pr__pfet_01v8[vdsat])
+let signal_path_margin_mv = 10000
+foreach device booster load cg sink source
+  let least = vecmin(margin_$device + 10*(1 - window))*1000
+  echo "{$device}_peak_margin_mv = $&least"
+  let signal_path_margin_mv = (signal_path_margin_mv + least - abs(signal_path_margin_mv - least))/2
+end
+let source_idle_margin_mv = vecmin(margin_source + 10*(1 - idle))*1000
+echo "source_idle_margin_mv = $&source_idle_margin_mv"
+let signal_path_margin_mv = (signal_path_margin_mv + source_idle_margin_mv - abs(signal_path_margin_mv - source_idle_margin_mv))/2
+echo "signal_path_margin_mv = $&signal_path_margin_mv"
+meas tran outpre_idle_v find v(xdut.outpre) at=90n
+meas tran outpre_low_v min v(xdut.outpre) from=100n to=600n
+meas tran in_idle_v find v(in) at=90n
+let outpre_swing_v = outpre_idle_v - outpre_low_v
+echo "outpre_idle_v = $&outpre_idle_v"
+echo "outpre_swing_v = $&outpre_swing_v"
+set filetype=binary
+write headroom_triangle.raw v(xdut.outpre) v(in) v(bo) margin_booster margin_load margin_cg margin_sink margin_source
+destroy $curplot
+
+* largest steady input current that keeps every signal-path device 50 mV out of triode
+alterparam tri_on = 0
+reset
+dc isens 0 250u 2.5u
+let steady_booster = abs(@m.xdut.xpre.xmb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xpre.xmb.msky130_fd_pr__nfet_01v8[vdsat])
+let steady_load = abs(@m.xdut.xpre.xmbl.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpre.xmbl.msky130_fd_pr__pfet_01v8[vdsat])
+let steady_cg = abs(@m.xdut.xpre.xmcg.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xpre.xmcg.msky130_fd_pr__nfet_01v8[vdsat])
+let steady_sink = abs(@m.xdut.xpre.xmns.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xpre.xmns.msky130_fd_pr__nfet_01v8[vdsat])
+let steady_source = abs(@m.xdut.xpre.xmps.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpre.xmps.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_least = steady_booster
+foreach device load cg sink source
+  let margin_least = (margin_least + steady_$device - abs(margin_least - steady_$device))/2
+end
+write headroom_steady.raw v(xdut.outpre) v(in) v(bo) steady_booster steady_load steady_cg steady_sink steady_source margin_least
+* a signal path that holds 250 uA is reported at 250
+let steady_limit = 250u
+meas dc steady_limit when margin_least=0.05 fall=1
+let steady_limit_ua = steady_limit*1e6
+echo "steady_limit_ua = $&steady_limit_ua"
 .endc
 .end

@@ -21,6 +21,21 @@ Cadcn outn 0 2p
 .include benches/inc/sar.inc
 set filetype=binary
 
+* R_on C of CT's switches that the code turns on, from the model's gds at the operating point
+op
+let unit_c = 0.7*10.33p/31
+let ron_c_ns = 0
+foreach bit 0 1 2 3 4
+  let count = 2^$bit
+  let gds = @m.xdut.xchain.xpre.xct.xbit$bit.xmp.msky130_fd_pr__pfet_01v8[gds]
+  if v(code$bit) gt v(vdd)/2
+    let bit_ns = count*unit_c/gds*1e9
+    let ron_c_ns = (ron_c_ns + bit_ns + abs(ron_c_ns - bit_ns))/2
+  end
+end
+echo "ct_ron_c_ns = $&ron_c_ns"
+destroy $curplot
+
 alterparam tri_on = 1
 reset
 tran 0.1n 1.6u

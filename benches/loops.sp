@@ -1,6 +1,6 @@
 * loops: phase margin of the five feedback loops by double injection at their break points
 .include cells/fe_top.spice
-.param pd_start=0 rst_start=0 t_pd=1 t_rst=1 code=16 cal=0 idet=0 idm2=0
+.param pd_start=0 rst_start=0 t_pd=1 t_rst=1 code=16 cal=0 idet=0 idm2=0 tri_on=0 iadd=0
 .param vin_rgc=0 iin_rgc=0 vin_cm1=0 iin_cm1=0 vin_cm2=0 iin_cm2=0
 .param vin_dm1=0 iin_dm1=0 vin_dm2=0 iin_dm2=0
 .include benches/inc/pins.inc
@@ -13,6 +13,11 @@ Xdut vdd 0 in outp outn pd rst cal_rst cal_go cal_strobe code0 code1 code2 code3
 Isens sens 0 dc {idet}
 Csens sens 0 100p
 Rsens sens in 50
+* RGC at the full-scale peak: a 250 uA triangle finds OUTPRE's lowest level, and current added into
+* OUTPRE holds it there with a steady 250 uA at IN, so the common-gate device carries its quiescent
+* current plus 250 uA without OUTPRE collapsing as it does under a steady 250 uA alone
+Itri sens 0 pwl(0 0 50n 0 70n {tri_on*250u} 520n 0)
+Iadd 0 xdut.outpre dc {iadd}
 * stage 2 at signal: the C-R blocks a steady detector current, so a differential current goes
 * straight into stage 2's summing nodes and out through R_f2. An ideal source leaves the loops
 * unloaded, and the control block scales it so that each output sits 0.3 V from its idle level.
@@ -56,9 +61,35 @@ destroy $curplot
 set stage2 = ( 0 $&const.idm2_full $&const.idm2_neg )
 echo "stage 2 injection: $stage2 A"
 
+* RGC operating point at the triangle's peak, at the calibrated code
+setplot const
+let outpre_peak_v = 0
+let iadd_peak = 0
+alterparam code = $&const.found_code
+alterparam tri_on = 1
+reset
+tran 0.1n 250n
+meas tran outpre_low min v(xdut.outpre) from=50n to=250n
+let const.outpre_peak_v = outpre_low
+destroy $curplot
+alterparam tri_on = 0
+alterparam idet = 250u
+reset
+dc iadd 0 400u 5u
+let above_peak = v(xdut.outpre) - const.outpre_peak_v
+meas dc iadd_found when above_peak=0 rise=1
+let const.iadd_peak = iadd_found
+destroy $curplot
+alterparam idet = 0
+echo "rgc peak point: OUTPRE $&const.outpre_peak_v V with $&const.iadd_peak A added"
+
 foreach codev 0 31 $&calibrated
   foreach loop rgc cm1 cm2 dm1 dm2
     set currents = ( 0 125u 250u )
+    strcmp differs $loop rgc
+    if $differs = 0
+      set currents = ( 0 125u peak )
+    end
     set drive = idet
     set drvn = none
     set gaten = none
@@ -112,7 +143,14 @@ foreach codev 0 31 $&calibrated
       alterparam code = $codev
       alterparam idet = 0
       alterparam idm2 = 0
-      alterparam $drive = $idv
+      alterparam iadd = 0
+      strcmp atpeak $idv peak
+      if $atpeak = 0
+        alterparam idet = 250u
+        alterparam iadd = $&const.iadd_peak
+      else
+        alterparam $drive = $idv
+      end
 
       * voltage injection
       alterparam vin_$loop = 1
@@ -144,6 +182,13 @@ foreach codev 0 31 $&calibrated
       let fc_mhz = f_cross/1e6
       echo "loop $loop at code $codev and $drive = $idv A: crossover $&fc_mhz MHz, margin $&pm deg"
       echo "$figname = $&pm"
+      strcmp isrgc $loop rgc
+      if $isrgc = 0
+        * a collapsed device can show a wide margin on a loop with no gain, so the gain goes beside it
+        let gain_db = mag[0]
+        echo "loop rgc at code $codev and $idv: gain $&gain_db dB at 1 kHz"
+        echo "rgc_dc_gain_db = $&gain_db"
+      end
       destroy $vplot
       destroy $curplot
     end

@@ -36,9 +36,9 @@ meas tran up_max max vdiff from=300n to=1.3u
 meas tran up_min min vdiff from=300n to=1.3u
 meas tran down_max max vdiff from=1.3u to=2.3u
 meas tran down_min min vdiff from=1.3u to=2.3u
-let step_up_mv = max(abs(up_max - base_up), abs(up_min - base_up))*1000
-let step_down_mv = max(abs(down_max - base_down), abs(down_min - base_down))*1000
-let step_peak_mv = max(step_up_mv, step_down_mv)
+let step_up_mv = (up_max - up_min + abs(up_max + up_min - 2*base_up))/2*1000
+let step_down_mv = (down_max - down_min + abs(down_max + down_min - 2*base_down))/2*1000
+let step_peak_mv = (step_up_mv + step_down_mv + abs(step_up_mv - step_down_mv))/2
 echo "step_up_mv = $&step_up_mv"
 echo "step_down_mv = $&step_down_mv"
 echo "step_peak_mv = $&step_peak_mv"
