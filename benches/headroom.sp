@@ -124,6 +124,11 @@ destroy $curplot
 * largest steady input current that keeps every signal-path device 50 mV out of triode
 alterparam tri_on = 0
 reset
+save all @m.xdut.xpre.xmb.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpre.xmb.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xpre.xmbl.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xpre.xmbl.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xpre.xmcg.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpre.xmcg.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xpre.xmns.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpre.xmns.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xpre.xmps.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xpre.xmps.msky130_fd_pr__pfet_01v8[vdsat]
 dc isens 0 250u 2.5u
 let steady_booster = abs(@m.xdut.xpre.xmb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xpre.xmb.msky130_fd_pr__nfet_01v8[vdsat])
 let steady_load = abs(@m.xdut.xpre.xmbl.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpre.xmbl.msky130_fd_pr__pfet_01v8[vdsat])

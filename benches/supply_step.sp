@@ -43,6 +43,6 @@ echo "step_up_mv = $&step_up_mv"
 echo "step_down_mv = $&step_down_mv"
 echo "step_peak_mv = $&step_peak_mv"
 write supply_step.raw v(vdd) v(outp) v(outn) v(xdut.xchain.outpre) v(xdut.xchain.refpre) v(in)
-+ v(xdut.xchain.xpre.bb) v(xdut.g)
++ v(xdut.xchain.xpre.bb) v(xdut.g) v(xdut.xchain.xpre.pg) v(xdut.xchain.ib_pre) v(xdut.xchain.xpre.nb) v(xdut.xchain.xpre.ng)
 .endc
 .end

@@ -26,6 +26,10 @@ XMBYPP IB RSTEB PG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * because the 1/2 diode has only about 35 uS
 XRFN NB NG VSS sky130_fd_pr__res_high_po w=0.35 l=300
 XCFNM VSS NG VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 m=8 mult=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* A supply step raises the bias current (PG follows VDD by 98.9% at once, IB by 99.1% at DC) and
+* NB with it at once. This small share of NG to VDD makes the sinks follow NB at the edge too, as
+* the PMOS sources do, rather than a microsecond later through the filter.
+XCFNV NG VDD sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
 * NG sits near 0.90 V at ss and -40 C, where no switch on the substrate conducts, so this one sits in
 * its own p-well tied to NB (9.5 kOhm there)
 XMBYN NB RSTE NG NB sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -46,10 +50,9 @@ XMBL BO PG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=75 mult=75 ad=2.32 as=2.3
 * wide, so it stays in weak inversion up to its quiescent current plus 250 uA
 XMCG OUTPRE CGG IN IN sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=60 mult=60 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* quiescent sink at IN, 50 uA, which is also the common-gate device's idle current; L = 4 for low
-* flicker noise. 10 uA less than at first, so OUTPRE idles higher and the common-gate device keeps
-* its room at the full-scale peak.
-XMNS IN NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* quiescent sink at IN, 60 uA, which is also the common-gate device's idle current; 4/4 rather than
+* 2/2 for a quarter of the flicker noise power
+XMNS IN NG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PMOS source at OUTPRE, about 86 uA, so OUTPRE idles 0.23 to 0.26 V below VDD over the corners
 XMPS OUTPRE PG VDD VDD sky130_fd_pr__pfet_01v8 w=8.4 l=0.5 m=9 mult=9 ad=2.44 as=2.44 pd=17.38 ps=17.38
@@ -66,16 +69,18 @@ XCT OUTPRE VDD C0B C1B C2B C3B C4B fe_capdac_vdd cnom=10.33p
 * A divider and a PMOS source at the main path's current density. Its DC level follows OUTPRE's idle
 * through resistor ratios alone, and its DC resistance is half of RT, so REFPRE moves less when a
 * steady input moves the summing nodes of stage 1.
-* 3.6k to VDD and 38k to VSS, with 54 uA from the source; the bottom resistor follows the sink at
-* IN, so REFPRE idles with OUTPRE
+* 3.6k to VDD and 32.4k to VSS, with 48 uA from five fingers of the source. The bottom resistor sets
+* how far REFPRE follows VDD at DC, which matches OUTPRE within 0.4 mV for a 100 mV step.
 XRTR VDD REFPRE VSS sky130_fd_pr__res_high_po w=1.41 l=15.2
-XRBR REFPRE REFB VSS sky130_fd_pr__res_high_po w=1.41 l=161.6
+XRBR REFPRE REFB VSS sky130_fd_pr__res_high_po w=1.41 l=136.7
 XMRB REFB PDBI VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPSR REFPRE PG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=6 mult=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* An array on CT's code and law, all to VDD as CT is, so REFPRE follows a VDD step with OUTPRE's
-* time constant at every corner. About 19 pF at tt, where REFPRE's noise is already below the
-* shaper's band.
-XCR REFPRE VDD C0B C1B C2B C3B C4B fe_capdac_vdd cnom=18.6p
+XMPSR REFPRE PG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=5 mult=5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* An array on CT's code and law, switched at VDD as CT is, so REFPRE follows a VDD step with
+* OUTPRE's time constant at every code. 16.8 pF at code 14 (tt).
+XCR REFPRE VDD C0B C1B C2B C3B C4B fe_capdac_vdd cnom=16.5p
+* 1.45 pF to VSS stands for what OUTPRE has to nodes other than VDD, mostly the common-gate device's
+* drain, so both nodes take the same share of a VDD edge
+XCRS REFPRE VSS sky130_fd_pr__cap_mim_m3_1 w=26.9 l=26.9
 
 * booster body bias
 * The booster sits in its own p-well, forward biased by about 0.25 V, which lowers its VGS and with
@@ -90,6 +95,10 @@ XRBBB BBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=60
 * 200k and 10 pF, below the shaper's band
 XRBBF BBS BB VSS sky130_fd_pr__res_high_po w=0.35 l=215
 XCBB BB VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=8 mult=8
+* A step on VDD raises the booster load's current through its output conductance, and IN with it.
+* A twentieth of BB's capacitance goes to VDD, so BB rises with the edge and holds IN still through
+* the body effect until the load's change has become slow enough for the shaper to ignore.
+XCBBV BB VDD sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 * In reset a copy at four times the current drives BB directly, so the filter is charged at wake-up.
 XMBRS BRS PG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMBRE BRD RSTEB BRS VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
