@@ -93,6 +93,7 @@ save all @m.xdut.xpre.xmb.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpre.xmb.msky130
 + @m.xdut.xpre.xmcg.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpre.xmcg.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xpre.xmns.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpre.xmns.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xpre.xmps.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xpre.xmps.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xpre.xmbl.msky130_fd_pr__pfet_01v8[id]
 tran 0.1n 600n
 let window = time ge 100n
 let idle = time lt 95n
@@ -114,6 +115,9 @@ echo "signal_path_margin_mv = $&signal_path_margin_mv"
 meas tran outpre_idle_v find v(xdut.outpre) at=90n
 meas tran outpre_low_v min v(xdut.outpre) from=100n to=600n
 meas tran in_idle_v find v(in) at=90n
+meas tran booster_idle find @m.xdut.xpre.xmbl.msky130_fd_pr__pfet_01v8[id] at=90n
+let booster_idle_ma = abs(booster_idle)*1000
+echo "booster_idle_ma = $&booster_idle_ma"
 let outpre_swing_v = outpre_idle_v - outpre_low_v
 echo "outpre_idle_v = $&outpre_idle_v"
 echo "outpre_swing_v = $&outpre_swing_v"

@@ -25,11 +25,15 @@ set filetype=binary
 op
 let unit_c = 0.7*10.33p/31
 let ron_c_ns = 0
+let gds0 = @m.xdut.xchain.xpre.xct.xbit0.xmp.msky130_fd_pr__pfet_01v8[gds]
+let gds1 = @m.xdut.xchain.xpre.xct.xbit1.xmp.msky130_fd_pr__pfet_01v8[gds]
+let gds2 = @m.xdut.xchain.xpre.xct.xbit2.xmp.msky130_fd_pr__pfet_01v8[gds]
+let gds3 = @m.xdut.xchain.xpre.xct.xbit3.xmp.msky130_fd_pr__pfet_01v8[gds]
+let gds4 = @m.xdut.xchain.xpre.xct.xbit4.xmp.msky130_fd_pr__pfet_01v8[gds]
 foreach bit 0 1 2 3 4
   let count = 2^$bit
-  let gds = @m.xdut.xchain.xpre.xct.xbit$bit.xmp.msky130_fd_pr__pfet_01v8[gds]
   if v(code$bit) gt v(vdd)/2
-    let bit_ns = count*unit_c/gds*1e9
+    let bit_ns = count*unit_c/gds$bit*1e9
     let ron_c_ns = (ron_c_ns + bit_ns + abs(ron_c_ns - bit_ns))/2
   end
 end

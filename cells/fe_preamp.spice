@@ -28,7 +28,7 @@ XRFN NB NG VSS sky130_fd_pr__res_high_po w=0.35 l=300
 XCFNM VSS NG VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 m=8 mult=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * A supply step raises the bias current (PG follows VDD by 98.9% at once, IB by 99.1% at DC) and
 * NB with it at once. This small share of NG to VDD makes the sinks follow NB at the edge too, as
-* the PMOS sources do, rather than a microsecond later through the filter.
+* the PMOS sources do, rather than some hundreds of nanoseconds later through the filter.
 XCFNV NG VDD sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
 * NG sits near 0.90 V at ss and -40 C, where no switch on the substrate conducts, so this one sits in
 * its own p-well tied to NB (9.5 kOhm there)
