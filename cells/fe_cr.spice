@@ -2,14 +2,15 @@
 
 .subckt fe_cr VDD VSS INP INN OUTP OUTN VCM1 RSTE RSTEB C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B
 
-* R_d 2.5k, the input resistor of stage 2 (gain R_f2/R_d)
-XRDP INP XP VSS sky130_fd_pr__res_high_po w=1.41 l=9.6333
-XRDN INN XN VSS sky130_fd_pr__res_high_po w=1.41 l=9.6333
-* C_c array, 5.25 pF at code 15.5, so R_d C_c is about 13.2 ns; switches on the virtual-ground side.
+* R_d 1.25k, the input resistor of stage 2 (gain R_f2/R_d)
+* Half of the first 2.5k, because R_d's noise reaches the output through stage 2's whole gain.
+XRDP INP XP VSS sky130_fd_pr__res_high_po w=1.41 l=4.214
+XRDN INN XN VSS sky130_fd_pr__res_high_po w=1.41 l=4.214
+* C_c array, 10.5 pF at code 15.5, so R_d C_c is about 13.1 ns; switches on the virtual-ground side.
 * C_c and C_f2 are 4% short of stage 1's time constant, which centres the chain with the extracted
 * stage 1 in the peaking-time row (43.3 ns at slow, 36.8 ns at fast).
-XCCP XP OUTP C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac cnom=5.00p
-XCCN XN OUTN C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac cnom=5.00p
+XCCP XP OUTP C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac cnom=10.00p
+XCCN XN OUTN C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac cnom=10.00p
 
 * reset: the coupling nodes meet at stage 1's output common mode (VCM1), inside the band where
 * switches on the substrate are off at ss and -40 C, so both halves sit in wells tied to VCM1

@@ -1,13 +1,13 @@
-* fe_stage2: second shaper stage, gain 6.2 with one RC integration, drives the ADC
+* fe_stage2: second shaper stage, gain 5.0 with one RC integration, drives the ADC
 
 .subckt fe_stage2 VDD VSS SP SN OUTP OUTN IB VCM RSTE RSTEB C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B SPG SNG CMO CMG
 
-* R_f2 15.5k against R_d 2.5k in fe_cr
-XRFP SN OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=66.07
-XRFN SP OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=66.07
-* C_f2 array, 0.845 pF at code 15.5, so R_f2 C_f2 is about 13.1 ns (4% short, as C_c in fe_cr)
-XCFP OUTP SN C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac cnom=0.80p
-XCFN OUTN SP C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac cnom=0.80p
+* R_f2 6.2k against R_d 1.25k in fe_cr
+XRFP SN OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=25.674
+XRFN SP OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=25.674
+* C_f2 array, 2.1 pF at code 15.5, so R_f2 C_f2 is about 13.0 ns (4% short, as C_c in fe_cr)
+XCFP OUTP SN C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac cnom=2.00p
+XCFN OUTN SP C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac cnom=2.00p
 
 * reset: outputs together and summing nodes together, C_f stays charged
 * NMOS in an isolated p-well tied to VCM, where every node here idles, about 500 Ohm at ss and -40 C
@@ -23,7 +23,7 @@ XMNNB NBIASD NBIASD VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=
 * impedances of OUTPRE and REFPRE also differentially, so 25k with the mirror gate capacitance
 * filters it near 2.5 MHz; a larger RC would stretch the bias settling past the wake-up budget
 XRNF NBIASD NBIAS VSS sky130_fd_pr__res_high_po w=0.35 l=25.8635
-* sink bias, a unit diode over 27.5 times the sinks' 300 Ohm (8.25k), so the degenerated sinks
+* sink bias, a unit diode over 33 times the sinks' 250 Ohm (8.25k), so the degenerated sinks
 * mirror at the unit ratio; filtered as NBIAS
 XMPSB NSINKD IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMNSD NSINKD NSINKD SRCD VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -52,31 +52,32 @@ XMTAILP TAILP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=16 mult=16 ad=5
 XMTAILN TAILN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=16 mult=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XRDEG TAILP TAILN VSS sky130_fd_pr__res_high_po w=5.73 l=1.4
 
-* top sources, 48.75 x unit, 431 uA at tt
-XMTOPP FOLDP IB VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 m=13 mult=13 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XMTOPN FOLDN IB VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 m=13 mult=13 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* top sources, 54.25 x unit
+XMTOPP FOLDP IB VDD VDD sky130_fd_pr__pfet_01v8 w=31 l=0.5 m=14 mult=14 ad=8.99 as=8.99 pd=62.58 ps=62.58
+XMTOPN FOLDN IB VDD VDD sky130_fd_pr__pfet_01v8 w=31 l=0.5 m=14 mult=14 ad=8.99 as=8.99 pd=62.58 ps=62.58
 * CMFB-controlled top sources, 4.4 x the CMFB diode, about 140 uA at balance
 XMTOPCP FOLDP CMG VDD VDD sky130_fd_pr__pfet_01v8 w=70 l=0.5 ad=20.3 as=20.3 pd=140.58 ps=140.58
 XMTOPCN FOLDN CMG VDD VDD sky130_fd_pr__pfet_01v8 w=70 l=0.5 ad=20.3 as=20.3 pd=140.58 ps=140.58
-* PMOS cascodes, 271 uA
-XMPCP OUTP VBP FOLDP VDD sky130_fd_pr__pfet_01v8 w=90 l=0.15 ad=26.1 as=26.1 pd=180.58 ps=180.58
-XMPCN OUTN VBP FOLDN VDD sky130_fd_pr__pfet_01v8 w=90 l=0.15 ad=26.1 as=26.1 pd=180.58 ps=180.58
-* NMOS cascodes and sinks, 27.5 x unit, 271 uA at tt. The branch current is the most the falling
-* output can sink, and the steepest edge of a full-scale pulse needs about 135 uA there at slow (12 pF
-* of XCD per side for the differential signal, the ADC load, C_f2 and R_f2). At slow the branch idles
-* at 167 uA.
-* 300 Ohm under each sink (gm R near 2.4) cuts the sinks' noise current, the largest of the OTA's own.
-XMNCP OUTP VBN SINKP VSS sky130_fd_pr__nfet_01v8 w=45 l=0.15 ad=13.05 as=13.05 pd=90.58 ps=90.58
-XMNCN OUTN VBN SINKN VSS sky130_fd_pr__nfet_01v8 w=45 l=0.15 ad=13.05 as=13.05 pd=90.58 ps=90.58
-XMSINKP SINKP NSINK SRCP VSS sky130_fd_pr__nfet_01v8 w=275 l=0.5 ad=79.75 as=79.75 pd=550.58 ps=550.58
-XRSP SRCP VSS VSS sky130_fd_pr__res_high_po w=5.73 l=4.01
-XMSINKN SINKN NSINK SRCN VSS sky130_fd_pr__nfet_01v8 w=275 l=0.5 ad=79.75 as=79.75 pd=550.58 ps=550.58
-XRSN SRCN VSS VSS sky130_fd_pr__res_high_po w=5.73 l=4.01
-* 6 pF across the outputs puts the differential loop crossover near 12 to 21 MHz, which holds the closed-loop noise bandwidth down
+* PMOS cascodes, at the density of the sinks' branch
+XMPCP OUTP VBP FOLDP VDD sky130_fd_pr__pfet_01v8 w=108 l=0.15 ad=31.32 as=31.32 pd=216.58 ps=216.58
+XMPCN OUTN VBP FOLDN VDD sky130_fd_pr__pfet_01v8 w=108 l=0.15 ad=31.32 as=31.32 pd=216.58 ps=216.58
+* NMOS cascodes and sinks, 33 x unit. The branch current is the most the falling output can sink,
+* and a full-scale edge at slow draws on it for XCD (15 pF per side for the differential signal), the
+* ADC load, C_f2 and R_f2. SLEW_NOTE
+* 250 Ohm under each sink (gm R near 2.4) cuts the sinks' noise current, the largest of the OTA's own.
+XMNCP OUTP VBN SINKP VSS sky130_fd_pr__nfet_01v8 w=54 l=0.15 ad=15.66 as=15.66 pd=108.58 ps=108.58
+XMNCN OUTN VBN SINKN VSS sky130_fd_pr__nfet_01v8 w=54 l=0.15 ad=15.66 as=15.66 pd=108.58 ps=108.58
+XMSINKP SINKP NSINK SRCP VSS sky130_fd_pr__nfet_01v8 w=330 l=0.5 ad=95.7 as=95.7 pd=660.58 ps=660.58
+XRSP SRCP VSS VSS sky130_fd_pr__res_high_po w=5.73 l=3.123
+XMSINKN SINKN NSINK SRCN VSS sky130_fd_pr__nfet_01v8 w=330 l=0.5 ad=95.7 as=95.7 pd=660.58 ps=660.58
+XRSN SRCN VSS VSS sky130_fd_pr__res_high_po w=5.73 l=3.123
+* 7.4 pF across the outputs holds the closed-loop noise bandwidth of the first 6 pF, because
+* the smaller R_d and R_f2 raise the loop's feedback factor by about a fifth
 XCD1 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=27.2361 l=27.2361
 XCD2 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=27.2361 l=27.2361
 XCD3 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=27.2361 l=27.2361
 XCD4 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=27.2361 l=27.2361
+XCD5 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=27.2361 l=27.2361
 
 * common-mode feedback: resistive sense, NMOS pair against VCM, the reference side diode sets part of the top current
 * 40k each
