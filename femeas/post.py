@@ -62,11 +62,12 @@ BLOCKS = {
     "stage1": ".xs1.",
     "cr": ".xcr.",
     "stage2": ".xs2.",
-    "bias": ".xbias.",
+    "reference": ".xbias.",
     "tune": ".xtune.",
     "inbuf": ".xin.",
     "sensor": "rsens",
 }
+BLOCK_SUM_TOLERANCE = 0.02
 
 
 def differential(vectors: dict[str, np.ndarray]) -> tuple[np.ndarray, np.ndarray]:
@@ -147,7 +148,7 @@ def noise_by_block(totals_path: Path) -> dict[str, float]:
     if device_total is None:
         raise measure.MeasureError(f"{totals_path} has no onoise_total")
     listed = float(np.sqrt(sum(squares.values())))
-    if abs(listed / device_total - 1) > 0.02:
+    if abs(listed / device_total - 1) > BLOCK_SUM_TOLERANCE:
         raise measure.MeasureError(f"the blocks add up to {listed:g} V rms, the total is {device_total:g} V rms")
     return {block: float(np.sqrt(square)) for block, square in squares.items()}
 
@@ -167,9 +168,23 @@ def noise(run: Path) -> dict[str, float]:
         "eni_na": eni * 1e9,
     }
     gain = output_peak / current
-    for block, rms in noise_by_block(run / "noise_totals.txt").items():
+    blocks = noise_by_block(run / "noise_totals.txt")
+    for block, rms in blocks.items():
         figures[f"eni_{block}_na"] = rms / gain * 1e9
+    figures["eni_blocks_na"] = blocks_in_quadrature(blocks, gain, eni)
     return figures
+
+
+def blocks_in_quadrature(blocks: dict[str, float], gain: float, eni: float) -> float:
+    """ENI of the blocks summed in quadrature (A rms), which must match the ENI from the spectrum.
+
+    ngspice's per-device totals and the integrated spectrum are separate paths to one figure, so a
+    block that a renamed instance drops out of, or a spectrum cut short, shows here.
+    """
+    summed = float(np.sqrt(sum(rms * rms for rms in blocks.values()))) / gain
+    if not eni > 0 or abs(summed / eni - 1) > BLOCK_SUM_TOLERANCE:
+        raise measure.MeasureError(f"the blocks add up to {summed * 1e9:g} nA rms, the spectrum gives {eni * 1e9:g} nA rms")
+    return summed * 1e9
 
 
 BENCHES = {"pulse": pulse, "linearity": linearity, "noise": noise}
