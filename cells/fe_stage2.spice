@@ -1,13 +1,14 @@
-* fe_stage2: second shaper stage, gain 5.0 with one RC integration, drives the ADC
+* fe_stage2: second shaper stage, gain 5.3 with one RC integration, drives the ADC
 
 .subckt fe_stage2 VDD VSS SP SN OUTP OUTN IB VCM RSTE RSTEB C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B SPG SNG CMO CMG
 
-* R_f2 6.2k against R_d 1.25k in fe_cr
-XRFP SN OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=25.674
-XRFN SP OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=25.674
-* C_f2 array, 2.1 pF at code 15.5, so R_f2 C_f2 is about 13.0 ns (4% short, as C_c in fe_cr)
-XCFP OUTP SN C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac cnom=2.00p
-XCFN OUTN SP C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac cnom=2.00p
+* R_f2 6.65k against R_d 1.25k in fe_cr
+* R_d loads stage 1 and takes about 8% of its gain, which R_f2 makes up.
+XRFP SN OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=27.625
+XRFN SP OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=27.625
+* C_f2 array, 1.96 pF at code 15.5, so R_f2 C_f2 is about 13.0 ns (4% short, as C_c in fe_cr)
+XCFP OUTP SN C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac cnom=1.87p
+XCFN OUTN SP C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac cnom=1.87p
 
 * reset: outputs together and summing nodes together, C_f stays charged
 * NMOS in an isolated p-well tied to VCM, where every node here idles, about 500 Ohm at ss and -40 C
