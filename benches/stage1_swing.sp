@@ -54,7 +54,7 @@ XSINKN c_sinkn c_nbias 0 0 sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 
 
 * the copies' model figures, stage 2's cascode currents and C_c's switched plates over the pulse
 .save v(cmp) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4)
-.save v(xdut.out1p) v(xdut.out1n) v(outp) v(outn) v(s2sp) v(s2sn)
+.save v(xdut.out1p) v(xdut.out1n) v(outp) v(outn) v(s2sp) v(s2sn) v(xdut.outpre)
 .save @m.xtopp.msky130_fd_pr__pfet_01v8[vds] @m.xtopp.msky130_fd_pr__pfet_01v8[vdsat]
 .save @m.xtopn.msky130_fd_pr__pfet_01v8[vds] @m.xtopn.msky130_fd_pr__pfet_01v8[vdsat]
 .save @m.xtopcp.msky130_fd_pr__pfet_01v8[vds] @m.xtopcp.msky130_fd_pr__pfet_01v8[vdsat]
@@ -88,6 +88,9 @@ set swingplot = $curplot
 
 * stage 1's differential peak and its time
 let vd1 = v(xdut.out1p) - v(xdut.out1n)
+meas tran outpre_idle find v(xdut.outpre) at=140n
+let outpre_below_vdd_v = v(vdd)[0] - outpre_idle
+echo "outpre_below_vdd_v = $&outpre_below_vdd_v"
 meas tran s1_peak max vd1 from=150n to=650n
 let at_peak = vd1 ge (s1_peak - 1e-6)
 meas tran t_peak when at_peak=0.5 rise=1
@@ -161,8 +164,7 @@ let cf2_bit1_ron_c_ns = ron*2*0.7*1.87e-12/31*1e9
 echo "cf2_bit1_ron_kohm = $&cf2_bit1_ron_kohm"
 echo "cf2_bit1_ron_c_ns = $&cf2_bit1_ron_c_ns"
 
-setplot const
-echo "s1_peak_v = $&s1_peak_v"
-echo "margin_mv = $&margin_mv"
+echo "s1_peak_v = $&const.s1_peak_v"
+echo "margin_mv = $&const.margin_mv"
 .endc
 .end
