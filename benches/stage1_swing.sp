@@ -77,10 +77,6 @@ XSINKN c_sinkn c_nbias 0 0 sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 
 .include benches/inc/sar.inc
 set filetype=binary
 
-* failing values, kept if a measurement below does not run
-let const.margin_mv = -1000
-let const.s1_peak_v = 0
-
 alterparam tri_on = 1
 reset
 tran 0.1n 700n
@@ -114,8 +110,10 @@ foreach device topp topn topcp topcn pcp pcn ncp ncn sinkp sinkn
     let smallest = margin_mv
   end
 end
-let const.margin_mv = smallest
-let const.s1_peak_v = s1_peak
+let margin_mv = smallest
+let s1_peak_v = s1_peak
+echo "s1_peak_v = $&s1_peak_v"
+echo "margin_mv = $&margin_mv"
 
 * stage 2's cascode currents. The sinks hold the NMOS branch, so the output current comes out of the
 * PMOS cascodes, and their smallest current shows how close a full-scale edge comes to slewing.
@@ -164,7 +162,5 @@ let cf2_bit1_ron_c_ns = ron*2*0.7*1.87e-12/31*1e9
 echo "cf2_bit1_ron_kohm = $&cf2_bit1_ron_kohm"
 echo "cf2_bit1_ron_c_ns = $&cf2_bit1_ron_c_ns"
 
-echo "s1_peak_v = $&const.s1_peak_v"
-echo "margin_mv = $&const.margin_mv"
 .endc
 .end

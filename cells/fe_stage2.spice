@@ -3,7 +3,7 @@
 .subckt fe_stage2 VDD VSS SP SN OUTP OUTN IB VCM RSTE RSTEB C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B SPG SNG CMO CMG
 
 * R_f2 6.65k against R_d 1.25k in fe_cr
-* R_d loads stage 1 and takes about 8% of its gain, which R_f2 makes up.
+* The chain's gain came out 7% below the resistor ratio with the first 6.2k, which R_f2 makes up.
 XRFP SN OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=27.625
 XRFN SP OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=27.625
 * C_f2 array, 1.96 pF at code 15.5, so R_f2 C_f2 is about 13.0 ns (4% short, as C_c in fe_cr)
