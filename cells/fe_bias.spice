@@ -44,13 +44,14 @@ XMFCM FCM PDBI VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58
 XCCM1 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 XCCM2 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
-* VCM1 divider, 0.54 VDD
-* Stage 1's outputs swing apart from VCM1 on a pulse, and at 0.58 VDD the rising side's PMOS cascode
-* kept 100 mV above VDSAT at the full-scale peak at slow while the falling side's NMOS cascode kept
-* 328 mV. 0.54 VDD shares that room better and still lets the PMOS reset and trim switches at stage
-* 1's nodes conduct at ss and -40 C. The top sources and sinks do not move with VCM1.
-XRC11 VDD VCM1 VSS sky130_fd_pr__res_high_po w=0.69 l=38.131
-XRC12 VCM1 FC1 VSS sky130_fd_pr__res_high_po w=0.69 l=44.469
+* VCM1 divider, 0.56 VDD
+* Stage 1's outputs swing apart from VCM1 on a pulse. At 0.58 VDD the rising side's PMOS cascode kept
+* 100 mV above VDSAT at the full-scale peak at slow and the falling side's NMOS cascode 328 mV, so the
+* middle of that range is near 0.51 VDD. VCM1 also sets the DC that R_in1 and R_f1 draw from OUTPRE,
+* and every 0.01 VDD lower takes about 7 mV off OUTPRE's idle headroom at slow, so it goes only part
+* of the way. The PMOS reset and trim switches at stage 1's nodes still conduct at ss and -40 C.
+XRC11 VDD VCM1 VSS sky130_fd_pr__res_high_po w=0.69 l=36.424
+XRC12 VCM1 FC1 VSS sky130_fd_pr__res_high_po w=0.69 l=46.176
 XMFC1 FC1 PDBI VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCC11 VCM1 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 XCC12 VCM1 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
