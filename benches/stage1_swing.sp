@@ -112,6 +112,15 @@ foreach device topp topn topcp topcn pcp pcn ncp ncn sinkp sinkn
 end
 let margin_mv = smallest
 let s1_peak_v = s1_peak
+
+* for the record, the smallest margin anywhere in the pulse, which can come on the rising edge
+let pulse_smallest = 1000
+foreach device topp topn topcp topcn pcp pcn ncp ncn sinkp sinkn
+  if vecmin(margin_{$device})*1000 lt pulse_smallest
+    let pulse_smallest = vecmin(margin_{$device})*1000
+  end
+end
+echo "margin_pulse_min_mv = $&pulse_smallest"
 echo "s1_peak_v = $&s1_peak_v"
 echo "margin_mv = $&margin_mv"
 
