@@ -49,36 +49,35 @@ XMINN FOLDP SNG TAILN VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 m=15 mult=15 ad=5.
 * has about the transconductance of a single 415 uA tail, so the loop crossover and the noise
 * bandwidth set by XCD stay, but it stays linear further while a full-scale edge steers most of a
 * side's current. R_deg carries no DC, so it costs no headroom.
-XMTAILP TAILP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=16 mult=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMTAILN TAILN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=16 mult=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMTAILP TAILP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=19 mult=19 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMTAILN TAILN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=19 mult=19 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XRDEG TAILP TAILN VSS sky130_fd_pr__res_high_po w=5.73 l=1.4
 
 * top sources, 54.25 x unit
-XMTOPP FOLDP IB VDD VDD sky130_fd_pr__pfet_01v8 w=31 l=0.5 m=14 mult=14 ad=8.99 as=8.99 pd=62.58 ps=62.58
-XMTOPN FOLDN IB VDD VDD sky130_fd_pr__pfet_01v8 w=31 l=0.5 m=14 mult=14 ad=8.99 as=8.99 pd=62.58 ps=62.58
+XMTOPP FOLDP IB VDD VDD sky130_fd_pr__pfet_01v8 w=32.7 l=0.5 m=14 mult=14 ad=9.483 as=9.483 pd=65.98 ps=65.98
+XMTOPN FOLDN IB VDD VDD sky130_fd_pr__pfet_01v8 w=32.7 l=0.5 m=14 mult=14 ad=9.483 as=9.483 pd=65.98 ps=65.98
 * CMFB-controlled top sources, 4.4 x the CMFB diode, about 140 uA at balance
 XMTOPCP FOLDP CMG VDD VDD sky130_fd_pr__pfet_01v8 w=70 l=0.5 ad=20.3 as=20.3 pd=140.58 ps=140.58
 XMTOPCN FOLDN CMG VDD VDD sky130_fd_pr__pfet_01v8 w=70 l=0.5 ad=20.3 as=20.3 pd=140.58 ps=140.58
 * PMOS cascodes, at the density of the sinks' branch
-XMPCP OUTP VBP FOLDP VDD sky130_fd_pr__pfet_01v8 w=108 l=0.15 ad=31.32 as=31.32 pd=216.58 ps=216.58
-XMPCN OUTN VBP FOLDN VDD sky130_fd_pr__pfet_01v8 w=108 l=0.15 ad=31.32 as=31.32 pd=216.58 ps=216.58
+XMPCP OUTP VBP FOLDP VDD sky130_fd_pr__pfet_01v8 w=95 l=0.15 ad=27.55 as=27.55 pd=190.58 ps=190.58
+XMPCN OUTN VBP FOLDN VDD sky130_fd_pr__pfet_01v8 w=95 l=0.15 ad=27.55 as=27.55 pd=190.58 ps=190.58
 * NMOS cascodes and sinks, 33 x unit. The branch current is the most the falling output can sink,
 * and a full-scale edge at slow draws on it for XCD (15 pF per side for the differential signal), the
 * ADC load, C_f2 and R_f2. SLEW_NOTE
 * 250 Ohm under each sink (gm R near 2.4) cuts the sinks' noise current, the largest of the OTA's own.
-XMNCP OUTP VBN SINKP VSS sky130_fd_pr__nfet_01v8 w=54 l=0.15 ad=15.66 as=15.66 pd=108.58 ps=108.58
-XMNCN OUTN VBN SINKN VSS sky130_fd_pr__nfet_01v8 w=54 l=0.15 ad=15.66 as=15.66 pd=108.58 ps=108.58
-XMSINKP SINKP NSINK SRCP VSS sky130_fd_pr__nfet_01v8 w=330 l=0.5 ad=95.7 as=95.7 pd=660.58 ps=660.58
-XRSP SRCP VSS VSS sky130_fd_pr__res_high_po w=5.73 l=3.123
-XMSINKN SINKN NSINK SRCN VSS sky130_fd_pr__nfet_01v8 w=330 l=0.5 ad=95.7 as=95.7 pd=660.58 ps=660.58
-XRSN SRCN VSS VSS sky130_fd_pr__res_high_po w=5.73 l=3.123
+XMNCP OUTP VBN SINKP VSS sky130_fd_pr__nfet_01v8 w=47.5 l=0.15 ad=13.775 as=13.775 pd=95.58 ps=95.58
+XMNCN OUTN VBN SINKN VSS sky130_fd_pr__nfet_01v8 w=47.5 l=0.15 ad=13.775 as=13.775 pd=95.58 ps=95.58
+XMSINKP SINKP NSINK SRCP VSS sky130_fd_pr__nfet_01v8 w=290 l=0.5 ad=84.1 as=84.1 pd=580.58 ps=580.58
+XRSP SRCP VSS VSS sky130_fd_pr__res_high_po w=5.73 l=3.731
+XMSINKN SINKN NSINK SRCN VSS sky130_fd_pr__nfet_01v8 w=290 l=0.5 ad=84.1 as=84.1 pd=580.58 ps=580.58
+XRSN SRCN VSS VSS sky130_fd_pr__res_high_po w=5.73 l=3.731
 * 7.4 pF across the outputs holds the closed-loop noise bandwidth of the first 6 pF, because
 * the smaller R_d and R_f2 raise the loop's feedback factor by about a fifth
 XCD1 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=27.2361 l=27.2361
 XCD2 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=27.2361 l=27.2361
 XCD3 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=27.2361 l=27.2361
 XCD4 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=27.2361 l=27.2361
-XCD5 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=27.2361 l=27.2361
 
 * common-mode feedback: resistive sense, NMOS pair against VCM, the reference side diode sets part of the top current
 * 40k each
