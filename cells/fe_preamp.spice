@@ -29,7 +29,7 @@ XCFNM VSS NG VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 m=8 mult=8 ad=2.9 as=2.9 p
 * A supply step raises the bias current (PG follows VDD by 98.9% at once, IB by 99.1% at DC) and
 * NB with it at once. This small share of NG to VDD makes the sinks follow NB at the edge too, as
 * the PMOS sources do, rather than some hundreds of nanoseconds later through the filter.
-XCFNV NG VDD sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
+XCFNV NG VDD sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 * NG sits near 0.90 V at ss and -40 C, where no switch on the substrate conducts, so this one sits in
 * its own p-well tied to NB (9.5 kOhm there)
 XMBYN NB RSTE NG NB sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
