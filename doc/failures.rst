@@ -333,3 +333,55 @@ Off plates of CT clamping below VSS at slow
   fast (model bench at commit 0aa6b49). The circuit itself is unchanged: switching CT's bits at the
   plate that faces OUTPRE, or holding the off plates at VSS, would remove the clamp, and would need
   the corners and the trim rows run again.
+
+CT's off plates setting the gain by the pulse history
+  With CT's bits switched to VSS, the off plates followed OUTPRE's fall below VSS on a full-scale
+  triangle, their NMOS switches conducted in reverse, and the plates came back over microseconds. The
+  second of two 250 uA triangles 1.2 us apart then peaked 1.844% above the first at slow (history
+  bench, `signoff sim signoff/frontend.toml history --corner slow --schematic`, commit b4f7bb8 with the
+  preamplifier of 61a804e). The history row allows 0.5%. A full-scale gain that moves with the pulse
+  history lies that far from any line drawn through both histories, and we give this cause half of the
+  linearity row's 1% of full scale. CT is now fe_capdac_vdd, with the same law of code and every
+  switched plate taken to VDD by a PMOS in the VDD well on the complementary code lines, so an off
+  plate stays between the rails. The history bench now reads 0.0012%, 0.0006% and 0.0028% at slow, tt
+  and fast, and the largest R_on C among the switches that are on is 0.19 ns at tt and 0.16 ns at
+  fast (runs at commits e7015cd, 2a23906 and e971c0f). The tuner's replica array keeps
+  fe_capdac_gnd, because its node rises.
+
+A supply step seen as a detector charge
+  A 100 mV step on VDD with 20 ns edges, after the code was found and with RST released, moved
+  OUTP - OUTN by 137.6 mV at tt (supply_step bench at commit 01dca9f). The booster's body-bias filter
+  (40 pF from BB to VDD) let BB follow the edge by 79 mV, IN moved 17.6 mV against it, and the
+  sensor's 100 pF passed that charge through the common-gate device. BB now comes from a fraction of an
+  NMOS diode's VGS on a mirrored current, filtered by 200 kOhm and 10 pF of MIM to VSS, with a copy at
+  four times the current that drives it in reset. With CT and REFPRE's capacitor as arrays at VDD as
+  well, the step read 16.4 mV at tt (commit e7015cd).
+
+  Three smaller paths were then found in the waveforms. The booster load's output conductance raised
+  the booster current on the step, so IN rose by 1.1 mV and stayed there. About 6% of BB's capacitance
+  now goes to VDD (0.72 pF), so the body effect holds IN within 0.2 mV at the edge, and the load's
+  change reaches IN only as BB's filter lets go, too slowly for the shaper. REFPRE took a larger share
+  of the edge than OUTPRE, whose common-gate drain and wiring go to other nodes than VDD, and at DC it
+  followed VDD 1.3 mV less than OUTPRE. REFPRE now has 1.45 pF to VSS beside its array and a 32.4 kOhm
+  bottom resistor on five source fingers. Last, the bias current rises with VDD (PG follows it by 98.9%
+  at the edge and IB by 99.1% at DC). The rise reached OUTPRE at once through the PMOS source but
+  through the sink only after NG's filter, so 25 fF from NG to VDD now moves the sinks with NB at the
+  edge. The step reads 1.54, 2.00 and 1.80 mV at tt, slow and fast (commit e971c0f). Slow sits on
+  the limit, and the trims were found by hand at the three corners, so this row has no margin to lose.
+  The common-gate device's p-well will sit on a deep n-well at VDD once the preamplifier is drawn, a
+  path that the schematic does not hold.
+
+Signal-path headroom read on the model's VDSAT
+  The headroom bench judged a steady 250 uA with a tangent to each device's output curve, which cannot
+  see triode, and a steady 250 uA at slow collapses OUTPRE onto IN in any case (the common-gate device
+  keeps 7 mV there by the tangent). The bench now also reads VDS - VDSAT from the model for the booster,
+  its load, the common-gate device, the sink at IN and the PMOS source over a 250 uA triangle at each
+  corner, and for the PMOS source at zero input. At slow the common-gate device keeps 157.9 mV at the
+  triangle's peak (VDS 0.20 V against a VDSAT of 45 mV in weak inversion), the PMOS source 169.8 mV at
+  zero input and the booster load 279.3 mV (headroom bench, `signoff sim signoff/frontend.toml headroom
+  --corner slow --schematic`, commit e971c0f). The same reading on the preamplifier of 61a804e gave
+  157.1 mV, so the circuit as it was met the row, and OUTPRE's idle level was left as it is. The row was shown to fail on the case it guards: with the PMOS source cut from nine
+  fingers to three, OUTPRE idles 0.38 V below VDD and the common-gate device keeps 37.6 mV at the peak
+  (same command and commit, with XMPS at m=3). The largest steady input current that keeps every
+  signal-path device 50 mV out of triode at slow is 227 uA (same run). A steady 250 uA still drives
+  the common-gate device into triode there, and 227 uA is the steady limit for the datasheet.
