@@ -39,11 +39,11 @@ XMRI RSTEB RSTE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.
 XMRIN RSTEB RSTE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * booster
-* L = 0.5 for flicker noise and gain; wide, so its VGS and with it IN stay near 0.58 V at slow.
-* 0.75 mA, because its channel noise referred to IN and that of its load lead the preamplifier's
-* share of the ENI at fast (33.5 and 18.5 nA rms at 0.5 mA).
+* L = 0.5 for flicker noise and gain; wide, so its VGS and with it IN stay near 0.57 V at slow.
+* 0.75 mA at tt (0.45 mA at slow), because its channel noise referred to IN and that of its load
+* lead the preamplifier's share of the ENI at fast (33.5 and 18.5 nA rms at 0.5 mA).
 XMB BO IN VSS BB sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=288 mult=288 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 75 times the bias diode, 0.75 mA; L stays 0.5, so the gate line can slew in reset
+* 75 times the bias diode; L stays 0.5, so the gate line can slew in reset
 XMBL BO PG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=75 mult=75 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * common-gate device
@@ -54,10 +54,11 @@ XMCG OUTPRE CGG IN IN sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=60 mult=60 ad=2.9 as=
 * 2/2 for a quarter of the flicker noise power
 XMNS IN NG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* PMOS source at OUTPRE, about 86 uA, so OUTPRE idles 0.23 to 0.26 V below VDD over the corners
+* PMOS source at OUTPRE, about 86 uA at tt, so OUTPRE idles 0.26 to 0.27 V below VDD over the corners
 XMPS OUTPRE PG VDD VDD sky130_fd_pr__pfet_01v8 w=8.4 l=0.5 m=9 mult=9 ad=2.44 as=2.44 pd=17.38 ps=17.38
 
-* RT, 6.5 kOhm drawn, so a steady 250 uA at slow leaves the common-gate device above IN
+* RT, 6.5 kOhm drawn. A 250 uA triangle at slow takes OUTPRE down to 0.77 V, where the common-gate
+* device keeps 0.16 V above its VDSAT. A steady current keeps it 50 mV clear only up to 227 uA.
 XRT VDD OUTPRE VSS sky130_fd_pr__res_high_po w=1.41 l=27.4
 
 * CT, 10.8 pF at code 15.5 (1.05 cnom), every plate to VDD
