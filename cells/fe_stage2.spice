@@ -51,7 +51,7 @@ XMINN FOLDP SNG TAILN VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 m=15 mult=15 ad=5.
 * side's current. R_deg carries no DC, so it costs no headroom.
 XMTAILP TAILP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=19 mult=19 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMTAILN TAILN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=19 mult=19 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XRDEG TAILP TAILN VSS sky130_fd_pr__res_high_po w=5.73 l=4.005
+XRDEG TAILP TAILN VSS sky130_fd_pr__res_high_po w=5.73 l=1.4
 
 * top sources, 54.25 x unit
 XMTOPP FOLDP IB VDD VDD sky130_fd_pr__pfet_01v8 w=32.7 l=0.5 m=14 mult=14 ad=9.483 as=9.483 pd=65.98 ps=65.98
