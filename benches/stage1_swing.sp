@@ -67,6 +67,7 @@ XSINKN c_sinkn c_nbias 0 0 sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 
 .save @m.xsinkn.msky130_fd_pr__nfet_01v8[vds] @m.xsinkn.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xs2.xmncp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xs2.xmncn.msky130_fd_pr__nfet_01v8[id]
 .save @m.xdut.xs2.xmpcp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xs2.xmpcn.msky130_fd_pr__pfet_01v8[id]
+.save @m.xdut.xs2.xminp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xs2.xminn.msky130_fd_pr__nfet_01v8[id]
 .save v(xdut.xcr.xccp.xbit0.x) v(xdut.xcr.xccn.xbit0.x)
 .save v(xdut.xcr.xccp.xbit1.x) v(xdut.xcr.xccn.xbit1.x)
 .save v(xdut.xcr.xccp.xbit2.x) v(xdut.xcr.xccn.xbit2.x)
@@ -143,6 +144,13 @@ end
 echo "s2_branch_idle_ua = $&s2_branch_idle_ua"
 echo "s2_nbranch_min_ua = $&s2_nbranch_min_ua"
 echo "s2_pbranch_min_ua = $&s2_pbranch_min_ua"
+let pair_p = @m.xdut.xs2.xminp.msky130_fd_pr__nfet_01v8[id]
+let pair_n = @m.xdut.xs2.xminn.msky130_fd_pr__nfet_01v8[id]
+let s2_pair_min_ua = vecmin(pair_p)*1e6
+if vecmin(pair_n)*1e6 lt s2_pair_min_ua
+  let s2_pair_min_ua = vecmin(pair_n)*1e6
+end
+echo "s2_pair_min_ua = $&s2_pair_min_ua"
 
 * C_c's bit plates against their switch wells, which sit at stage 2's summing nodes
 let plate_min = 10

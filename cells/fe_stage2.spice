@@ -24,7 +24,7 @@ XMNNB NBIASD NBIASD VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=
 * impedances of OUTPRE and REFPRE also differentially, so 25k with the mirror gate capacitance
 * filters it near 2.5 MHz; a larger RC would stretch the bias settling past the wake-up budget
 XRNF NBIASD NBIAS VSS sky130_fd_pr__res_high_po w=0.35 l=25.8635
-* sink bias, a unit diode over 33 times the sinks' 250 Ohm (8.25k), so the degenerated sinks
+* sink bias, a unit diode over 29 times the sinks' 285 Ohm (8.25k), so the degenerated sinks
 * mirror at the unit ratio; filtered as NBIAS
 XMPSB NSINKD IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMNSD NSINKD NSINKD SRCD VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -45,15 +45,15 @@ XMPVD VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1
 * input pair, 300/0.15, wide for a low VGS at VCM = 0.81 V
 XMINP FOLDN SPG TAILP VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 m=15 mult=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMINN FOLDP SNG TAILN VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 m=15 mult=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* one tail per side, 32 x unit, 302 uA at tt, with R_deg 152 Ohm between the sources. The pair then
-* has about the transconductance of a single 415 uA tail, so the loop crossover and the noise
-* bandwidth set by XCD stay, but it stays linear further while a full-scale edge steers most of a
-* side's current. R_deg carries no DC, so it costs no headroom.
+* one tail per side, 38 x unit, with R_deg 152 Ohm between the sources, so the pair stays linear
+* further while a full-scale edge steers most of a side's current. R_deg carries no DC, so it costs no
+* headroom. PAIR_NOTE
+* 300 Ohm instead of 152 raised the ENI at fast by 2 nA and took the linearity at slow only to 1.22%.
 XMTAILP TAILP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=19 mult=19 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMTAILN TAILN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=19 mult=19 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XRDEG TAILP TAILN VSS sky130_fd_pr__res_high_po w=5.73 l=1.4
 
-* top sources, 54.25 x unit
+* top sources, 57 x unit, the tail and the output branch less the CMFB share
 XMTOPP FOLDP IB VDD VDD sky130_fd_pr__pfet_01v8 w=32.7 l=0.5 m=14 mult=14 ad=9.483 as=9.483 pd=65.98 ps=65.98
 XMTOPN FOLDN IB VDD VDD sky130_fd_pr__pfet_01v8 w=32.7 l=0.5 m=14 mult=14 ad=9.483 as=9.483 pd=65.98 ps=65.98
 * CMFB-controlled top sources, 4.4 x the CMFB diode, about 140 uA at balance
@@ -62,18 +62,20 @@ XMTOPCN FOLDN CMG VDD VDD sky130_fd_pr__pfet_01v8 w=70 l=0.5 ad=20.3 as=20.3 pd=
 * PMOS cascodes, at the density of the sinks' branch
 XMPCP OUTP VBP FOLDP VDD sky130_fd_pr__pfet_01v8 w=95 l=0.15 ad=27.55 as=27.55 pd=190.58 ps=190.58
 XMPCN OUTN VBP FOLDN VDD sky130_fd_pr__pfet_01v8 w=95 l=0.15 ad=27.55 as=27.55 pd=190.58 ps=190.58
-* NMOS cascodes and sinks, 33 x unit. The branch current is the most the falling output can sink,
-* and a full-scale edge at slow draws on it for XCD (15 pF per side for the differential signal), the
+* NMOS cascodes and sinks, 29 x unit. The branch current is the most the falling output can sink,
+* and a full-scale edge at slow draws on it for XCD (12 pF per side for the differential signal), the
 * ADC load, C_f2 and R_f2. SLEW_NOTE
-* 250 Ohm under each sink (gm R near 2.4) cuts the sinks' noise current, the largest of the OTA's own.
+* 285 Ohm under each sink (gm R near 2.4) cuts the sinks' noise current, the largest of the OTA's own.
 XMNCP OUTP VBN SINKP VSS sky130_fd_pr__nfet_01v8 w=47.5 l=0.15 ad=13.775 as=13.775 pd=95.58 ps=95.58
 XMNCN OUTN VBN SINKN VSS sky130_fd_pr__nfet_01v8 w=47.5 l=0.15 ad=13.775 as=13.775 pd=95.58 ps=95.58
 XMSINKP SINKP NSINK SRCP VSS sky130_fd_pr__nfet_01v8 w=290 l=0.5 ad=84.1 as=84.1 pd=580.58 ps=580.58
 XRSP SRCP VSS VSS sky130_fd_pr__res_high_po w=5.73 l=3.731
 XMSINKN SINKN NSINK SRCN VSS sky130_fd_pr__nfet_01v8 w=290 l=0.5 ad=84.1 as=84.1 pd=580.58 ps=580.58
 XRSN SRCN VSS VSS sky130_fd_pr__res_high_po w=5.73 l=3.731
-* 7.4 pF across the outputs holds the closed-loop noise bandwidth of the first 6 pF, because
-* the smaller R_d and R_f2 raise the loop's feedback factor by about a fifth
+* 6 pF across the outputs sets the loop crossover, which is part of the shaping and holds the
+* closed-loop noise bandwidth down. 7.4 pF with 32-unit tails and 33-unit branches read 91.8 nA of
+* ENI at fast against 95.4, but a full-scale edge at slow then cut one side of the pair to 18 uA and
+* the linearity bench read 1.93% there against 1.36.
 XCD1 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=27.2361 l=27.2361
 XCD2 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=27.2361 l=27.2361
 XCD3 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=27.2361 l=27.2361
