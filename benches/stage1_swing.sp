@@ -117,8 +117,9 @@ let s1_peak_v = s1_peak
 * for the record, the smallest margin anywhere in the pulse, which can come on the rising edge
 let pulse_smallest = 1000
 foreach device topp topn topcp topcn pcp pcn ncp ncn sinkp sinkn
-  if vecmin(margin_{$device})*1000 lt pulse_smallest
-    let pulse_smallest = vecmin(margin_{$device})*1000
+  let this_min = vecmin(margin_{$device})*1000
+  if this_min lt pulse_smallest
+    let pulse_smallest = this_min
   end
 end
 echo "margin_pulse_min_mv = $&pulse_smallest"
