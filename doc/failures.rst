@@ -333,3 +333,37 @@ Off plates of CT clamping below VSS at slow
   fast (model bench at commit 0aa6b49). The circuit itself is unchanged: switching CT's bits at the
   plate that faces OUTPRE, or holding the off plates at VSS, would remove the clamp, and would need
   the corners and the trim rows run again.
+
+Gain moved into stage 1, ENI at fast
+  With stage 1 at a gain of 1.5 and stage 2 still at 6.2, the noise bench read 97.9 nA at fast and
+  80.4 nA at tt with 2.52 and 2.94 mV/uA of gain, about a quarter more than full scale allows (commit
+  61a804e). R_d halved to 1.25 kOhm with C_c doubled, R_f2 6.2 kOhm with C_f2 at cnom 2.00 pF, XCD raised
+  from 6 to 7.4 pF for the larger feedback factor, and output branches of 33 units read 93.9 nA at fast
+  and 77.9 nA at tt (commit c9fd67e). The gain came out 7% below the resistor ratio (1.89 and 2.19 mV/uA),
+  while stage 1's differential peak at slow moved only from 0.708 to 0.704 V (stage1_swing bench), so the
+  loss is in stage 2. R_f2 6.65 kOhm with C_f2 at cnom 1.87 pF read 92.1 nA at fast (commit 4fab1c5),
+  and with VCM1 at 0.56 VDD 91.8 nA at fast, 76.5 nA at tt and 63.4 nA at slow (commit e2be9d5). That
+  design failed the linearity row at slow (next note). The design kept, with XCD back at 6 pF, tails
+  of 38 units and output branches of 29 units, reads 95.4 nA at fast (commit bd84825), 0.4 nA above
+  the 95 nA we aimed at and inside the 100 nA limit.
+
+Stage 2 compressing at slow after the move
+  The design of commit e2be9d5 read 1.93% in the linearity bench at slow (full scale 0.585 V) and 0.13%
+  at fast. The circuit at the start of this work, stage 1 at 1.5 with stage 2 as landed, already read
+  1.15% at slow with a full scale of 0.766 V (commit 61a804e). A probe with a 25 uA and a 250 uA triangle
+  at slow put 0.7% of the loss in stage 1 and 4.2% in stage 2 with the C-R. One side of stage 2's input
+  pair fell from 175 to 18 uA on the steepest edge, because the output current of a full-scale edge grew
+  with XCD and with the smaller R_f2 and larger C_f2, to about 160 uA a side against 175 uA in each tail
+  at slow, where the bias runs at 0.65 of nominal. XCD back at 6 pF with tails of 38 units and branches
+  of 29 units read 1.36% at slow, full scale 0.620 V, and 3.965 mA at tt (commit bd84825). 300 Ohm in
+  place of the 152 Ohm between the tails read 1.22% but 97.3 nA at fast (commit fb0235a), so it was not
+  kept. The row stays missed at slow. Larger tails at slow need about 0.1 mA more at tt than the supply
+  row leaves, or a tail bias that does not fall with the reference current when cold.
+
+VCM1 and OUTPRE's idle level
+  VCM1 also sets the DC that R_in1 and R_f1 draw from OUTPRE. Moving VCM1 from 0.58 to 0.54 VDD to
+  centre stage 1's outputs in their range (PMOS cascode 100 mV and NMOS cascode 328 mV above VDSAT at
+  the full-scale peak at slow) lowered OUTPRE's idle level at slow from 0.269 to 0.296 V below VDD
+  (stage1_swing bench on commit 61a804e with the bench added, and on af0d15f), which the preamplifier's
+  common-gate device needs at the triangle's peak. VCM1 is now 0.56 VDD, where OUTPRE idles 0.282 V
+  below VDD at slow (commit 7c7072f) and the PMOS cascode keeps 127 mV.
