@@ -367,3 +367,15 @@ VCM1 and OUTPRE's idle level
   (stage1_swing bench on commit 61a804e with the bench added, and on af0d15f), which the preamplifier's
   common-gate device needs at the triangle's peak. VCM1 is now 0.56 VDD, where OUTPRE idles 0.282 V
   below VDD at slow (commit 7c7072f) and the PMOS cascode keeps 127 mV.
+
+Stage 1 at a gain of 1.8 at slow
+  The row stage1_swing_margin holds stage 1's output devices 50 mV above VDSAT at the differential
+  peak of a 250 uA triangle at slow. With R_f1 at 2 x 10.262 um (5.29 kOhm) and C_f1 at cnom 2.229 pF,
+  a gain of 1.8 with the same time constant, and VCM1 at 0.58 VDD, the rising side's PMOS cascode kept
+  42.5 mV and the row failed (`signoff sim signoff/frontend.toml stage1_swing --corner slow
+  --schematic` on a copy of commit a83a374 with those three changes, run g18v58_swing_slow). Stage 1's
+  differential peak was 0.830 V there, not the 1.07 V that its DC gain predicts, because its own RC
+  integration and REFPRE's share take about a fifth off. With VCM1 at 0.56 VDD the same gain keeps
+  69.6 mV (run g18_fin_swing_slow), so at this VCM1 the row holds stage 1 to about 1.8 and no further.
+  The design at 1.5 keeps 78.3 mV, set by the rising side's top sources, which VCM1 does not move (run
+  fin2_swing_slow, commit a83a374).
