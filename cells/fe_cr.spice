@@ -7,8 +7,9 @@
 XRDP INP XP VSS sky130_fd_pr__res_high_po w=1.41 l=4.214
 XRDN INN XN VSS sky130_fd_pr__res_high_po w=1.41 l=4.214
 * C_c array, 10.5 pF at code 15.5, so R_d C_c is about 13.1 ns; switches on the virtual-ground side.
-* C_c and C_f2 are 4% short of stage 1's time constant, which centres the chain with the extracted
-* stage 1 in the peaking-time row (43.3 ns at slow, 36.8 ns at fast).
+* C_c and C_f2 are 4% short of stage 1's time constant, which centred the chain with the extracted
+* stage 1 in the peaking-time row at the landing. With stage 2 at 5.3 the schematic chain reads 40.8 ns
+* at slow and 35.2 ns at fast, and the drawn stage 1 added about 1.5 ns there.
 XCCP XP OUTP C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac cnom=10.00p
 XCCN XN OUTN C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac cnom=10.00p
 
