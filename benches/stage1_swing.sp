@@ -81,7 +81,6 @@ set filetype=binary
 alterparam tri_on = 1
 reset
 tran 0.1n 700n
-set swingplot = $curplot
 
 * stage 1's differential peak and its time
 let vd1 = v(xdut.out1p) - v(xdut.out1n)
