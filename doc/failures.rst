@@ -357,8 +357,11 @@ Stage 2 compressing at slow after the move
   at slow, where the bias runs at 0.65 of nominal. XCD back at 6 pF with tails of 38 units and branches
   of 29 units read 1.36% at slow, full scale 0.620 V, and 3.965 mA at tt (commit bd84825). 300 Ohm in
   place of the 152 Ohm between the tails read 1.22% but 97.3 nA at fast (commit fb0235a), so it was not
-  kept. The row stays missed at slow. Larger tails at slow need about 0.1 mA more at tt than the supply
-  row leaves, or a tail bias that does not fall with the reference current when cold.
+  kept. Tails of 44 units read 1.22% at slow, 96.2 nA at fast and 4.08 mA at tt (a copy of commit
+  a741ebe with XMTAILP/N at m=22 and the top sources at 14 x 36.13 um), so stage 2's tail is no longer
+  the main lever. Stage 1 also drives the halved R_d: in the probe its falling side's PMOS cascode
+  bottomed at 11.5 uA of 112 uA at slow. The row stays missed at slow (1.36%). It met at tt (0.25%,
+  full scale 0.598 V) and at fast (0.13%).
 
 VCM1 and OUTPRE's idle level
   VCM1 also sets the DC that R_in1 and R_f1 draw from OUTPRE. Moving VCM1 from 0.58 to 0.54 VDD to
