@@ -343,10 +343,10 @@ CT's off plates setting the gain by the pulse history
   history lies that far from any line drawn through both histories, and we give this cause half of the
   linearity row's 1% of full scale. CT is now fe_capdac_vdd, with the same law of code and every
   switched plate taken to VDD by a PMOS in the VDD well on the complementary code lines, so an off
-  plate stays between the rails. The history bench now reads 0.0012%, 0.0006% and 0.0028% at slow, tt
-  and fast, and the largest R_on C among the switches that are on is 0.19 ns at tt and 0.16 ns at
-  fast (runs at commits e7015cd, 2a23906 and e971c0f). The tuner's replica array keeps
-  fe_capdac_gnd, because its node rises.
+  plate stays between the rails. The history bench now reads 0.0011%, 0.0006% and 0.0028% at slow, tt
+  and fast, and the largest R_on C among the switches that are on is 0.24, 0.19 and 0.16 ns (runs at
+  commits f89a363, 2a23906 and e971c0f). The tuner's replica array keeps fe_capdac_gnd, because its
+  node rises.
 
 A supply step seen as a detector charge
   A 100 mV step on VDD with 20 ns edges, after the code was found and with RST released, moved
@@ -385,3 +385,13 @@ Signal-path headroom read on the model's VDSAT
   (same command and commit, with XMPS at m=3). The largest steady input current that keeps every
   signal-path device 50 mV out of triode at slow is 227 uA (same run). A steady 250 uA still drives
   the common-gate device into triode there, and 227 uA is the steady limit for the datasheet.
+
+Sink at IN on the edge of triode at fast
+  The signal-path reading found the sink at IN with no room at fast: IN idles at 0.50 V and the sink's
+  VDSAT is about as large, so it sits 0.8 mV into triode at idle and 3.0 mV on the 250 uA triangle,
+  where IN dips by 2 mV (signal_path_headroom -3.0 mV, headroom bench at fast, commit f89a363). The
+  sink runs at a high overdrive on purpose, for a low gm and little noise, and at fast it carries 1.5
+  times its current. The booster's body bias now falls when hot, so IN idles about 12 mV higher at
+  fast than with the 0.14 VDD divider, and the sink was deeper in triode before. The row stays
+  missed at fast. A wider sink and bias diode would buy the room at the cost of sink noise at fast,
+  where the ENI row is already missed, and that trade has not been run.
