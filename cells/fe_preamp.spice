@@ -86,8 +86,8 @@ XCRS REFPRE VSS sky130_fd_pr__cap_mim_m3_1 w=26.9 l=26.9
 * booster body bias
 * The booster sits in its own p-well, forward biased by about 0.25 V, which lowers its VGS and with
 * it IN. The level is a fraction of an NMOS diode's VGS on a mirrored current, so it does not follow
-* VDD, and it is larger when cold, where the stack is short of room, and smaller when hot, where the
-* junction leaks. IN follows BB by about 0.26, so the filter goes to VSS; to VDD it made a supply
+* VDD. It sits at 0.27 V at slow, where the stack is short of room, and at 0.23 V at fast, where the
+* junction leaks. IN follows BB by about 0.24, so the filter goes to VSS. To VDD it made a supply
 * step look like a detector charge.
 XMBBS BBD PG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMBBD BBD BBD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -97,8 +97,8 @@ XRBBB BBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=60
 XRBBF BBS BB VSS sky130_fd_pr__res_high_po w=0.35 l=215
 XCBB BB VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=8 mult=8
 * A step on VDD raises the booster load's current through its output conductance, and IN with it.
-* A twentieth of BB's capacitance goes to VDD, so BB rises with the edge and holds IN still through
-* the body effect until the load's change has become slow enough for the shaper to ignore.
+* 0.72 pF of BB's capacitance goes to VDD, so BB rises with the edge and holds IN still through the
+* body effect until the load's change has become slow enough for the shaper to ignore.
 XCBBV BB VDD sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 * In reset a copy at four times the current drives BB directly, so the filter is charged at wake-up.
 XMBRS BRS PG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
