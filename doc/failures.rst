@@ -395,3 +395,14 @@ Sink at IN on the edge of triode at fast
   fast than with the 0.14 VDD divider, and the sink was deeper in triode before. The row stays
   missed at fast. A wider sink and bias diode would buy the room at the cost of sink noise at fast,
   where the ENI row is already missed, and that trade has not been run.
+
+Linearity at slow after the history fix
+  With CT switched at VDD, OUTPRE's swing per microampere on the linearity bench's triangles at slow
+  stays within 0.6% from 2.5 to 250 uA (2.428 to 2.440 mV/uA), so the preamplifier no longer
+  compresses. The chain still reads 1.052% INL at slow, with a full scale of 0.747 V (linearity bench,
+  `signoff sim signoff/frontend.toml linearity --corner slow --schematic`, commit e971c0f), against
+  1.145% and 0.766 V with the preamplifier of 61a804e and the same shaper (same command, that cell
+  alone swapped back). The 250 uA peak sits 3.5% below ten times the 25 uA peak while OUTPRE does
+  not, so the rest of the compression is in the shaper, whose stage 1 now carries a gain of 1.5 at
+  slow. The small-signal gain at slow also fell by 3% with the new REFPRE network, which has not been
+  traced.
