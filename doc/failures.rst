@@ -362,10 +362,10 @@ CT's off plates setting the gain by the pulse history
   history lies that far from any line drawn through both histories, and we give this cause half of the
   linearity row's 1% of full scale. CT is now fe_capdac_vdd, with the same law of code and every
   switched plate taken to VDD by a PMOS in the VDD well on the complementary code lines, so an off
-  plate stays between the rails. The history bench now reads 0.0012%, 0.0006% and 0.0028% at slow, tt
-  and fast, and the largest R_on C among the switches that are on is 0.19 ns at tt and 0.16 ns at
-  fast (runs at commits e7015cd, 2a23906 and e971c0f). The tuner's replica array keeps
-  fe_capdac_gnd, because its node rises.
+  plate stays between the rails. The history bench now reads 0.0011%, 0.0006% and 0.0028% at slow, tt
+  and fast, and the largest R_on C among the switches that are on is 0.24, 0.19 and 0.16 ns (runs at
+  commits f89a363, 2a23906 and e971c0f). The tuner's replica array keeps fe_capdac_gnd, because its
+  node rises.
 
 A supply step seen as a detector charge
   A 100 mV step on VDD with 20 ns edges, after the code was found and with RST released, moved
@@ -453,3 +453,24 @@ Stage 1 at a gain of 1.8 at slow
   69.6 mV (run g18_fin_swing_slow), so at this VCM1 the row holds stage 1 to about 1.8 and no further.
   The design at 1.5 keeps 78.3 mV, set by the rising side's top sources, which VCM1 does not move (run
   fin2_swing_slow, commit a83a374).
+
+Sink at IN on the edge of triode at fast
+  The signal-path reading found the sink at IN with no room at fast: IN idles at 0.50 V and the sink's
+  VDSAT is about as large, so it sits 0.8 mV into triode at idle and 3.0 mV on the 250 uA triangle,
+  where IN dips by 2 mV (signal_path_headroom -3.0 mV, headroom bench at fast, commit f89a363). The
+  sink runs at a high overdrive on purpose, for a low gm and little noise, and at fast it carries 1.5
+  times its current. The booster's body bias now falls when hot, so IN idles about 12 mV higher at
+  fast than with the 0.14 VDD divider, and the sink was deeper in triode before. The row stays
+  missed at fast. A wider sink and bias diode would buy the room at the cost of sink noise at fast,
+  where the ENI row is already missed, and that trade has not been run.
+
+Linearity at slow after the history fix
+  With CT switched at VDD, OUTPRE's swing per microampere on the linearity bench's triangles at slow
+  stays within 0.6% from 2.5 to 250 uA (2.428 to 2.440 mV/uA), so the preamplifier no longer
+  compresses. The chain still reads 1.052% INL at slow, with a full scale of 0.747 V (linearity bench,
+  `signoff sim signoff/frontend.toml linearity --corner slow --schematic`, commit e971c0f), against
+  1.145% and 0.766 V with the preamplifier of 61a804e and the same shaper (same command, that cell
+  alone swapped back). The 250 uA peak sits 3.5% below ten times the 25 uA peak while OUTPRE does
+  not, so the rest of the compression is in the shaper, whose stage 1 now carries a gain of 1.5 at
+  slow. The small-signal gain at slow also fell by 3% with the new REFPRE network, which has not been
+  traced.
