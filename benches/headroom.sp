@@ -88,7 +88,7 @@ end
 alterparam idet = 0
 alterparam tri_on = 1
 reset
-save all @m.xdut.xpre.xmb.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpre.xmb.msky130_fd_pr__nfet_01v8[vdsat]
+save v(xdut.outpre) v(in) v(bo) @m.xdut.xpre.xmb.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpre.xmb.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xpre.xmbl.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xpre.xmbl.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xpre.xmcg.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpre.xmcg.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xpre.xmns.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpre.xmns.msky130_fd_pr__nfet_01v8[vdsat]
@@ -128,7 +128,7 @@ destroy $curplot
 * largest steady input current that keeps every signal-path device 50 mV out of triode
 alterparam tri_on = 0
 reset
-save all @m.xdut.xpre.xmb.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpre.xmb.msky130_fd_pr__nfet_01v8[vdsat]
+save v(xdut.outpre) v(in) v(bo) @m.xdut.xpre.xmb.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpre.xmb.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xpre.xmbl.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xpre.xmbl.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xpre.xmcg.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpre.xmcg.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xpre.xmns.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpre.xmns.msky130_fd_pr__nfet_01v8[vdsat]

@@ -42,6 +42,7 @@ destroy $curplot
 
 alterparam tri_on = 1
 reset
+save v(outp) v(outn) v(xdut.xchain.outpre) v(xdut.xchain.refpre) v(in)
 tran 0.1n 1.6u
 let vdiff = v(outp) - v(outn)
 

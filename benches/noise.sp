@@ -27,6 +27,7 @@ print all > noise_totals.txt
 
 alterparam tri_on = 1
 reset
+save v(outp) v(outn)
 tran 0.2n 1.2u
 write noise_triangle.raw v(outp) v(outn)
 .endc

@@ -16,22 +16,22 @@ VC3S code3 0 {vdd*(floor(code/8)%2)}
 VC4S code4 0 {vdd*(floor(code/16)%2)}
 
 * source: the preamplifier's output impedances at OUTPRE's idle level, RT || CT on one side and the
-* REFPRE replica's divider and filter on the other. The chain idles OUTPRE about 0.30 V below VDD, and
-* 0.28 V covers a preamplifier that idles up to 26 mV higher.
-VPRE pre 0 {vdd - 0.28}
+* REFPRE replica's divider and its 17.3 pF array at mid-code on the other. The chain idles OUTPRE
+* 0.256 to 0.268 V below VDD over the corners.
+VPRE pre 0 {vdd - 0.27}
 XRT pre inp 0 sky130_fd_pr__res_high_po w=1.41 l=27.4
 XCT inp vdd sky130_fd_pr__cap_mim_m3_1 w=73.5 l=73.5
 XRTR pre inn 0 sky130_fd_pr__res_high_po w=1.41 l=15.2
-XCR inn vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=20
+XCR inn vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=14
 
 Xdut vdd 0 inp inn outp outn ib_s1 vcm1 rste rsteb c0b c1b c2b c3b c4b
 + sp sn spg sng cmo cmg fe_stage1
 
 * load: R_d and C_c at about mid-code into stage 2's virtual ground, held at VCM
-XRDP outp xp 0 sky130_fd_pr__res_high_po w=1.41 l=4.214
-XRDN outn xn 0 sky130_fd_pr__res_high_po w=1.41 l=4.214
-XCCP xp vg sky130_fd_pr__cap_mim_m3_1 w=73.96 l=73.96
-XCCN xn vg sky130_fd_pr__cap_mim_m3_1 w=73.96 l=73.96
+XRDP outp xp 0 sky130_fd_pr__res_high_po w=1.41 l=7.466
+XRDN outn xn 0 sky130_fd_pr__res_high_po w=1.41 l=7.466
+XCCP xp vg sky130_fd_pr__cap_mim_m3_1 w=58.47 l=58.47
+XCCN xn vg sky130_fd_pr__cap_mim_m3_1 w=58.47 l=58.47
 VVG vg vcm 0
 
 * break points: series voltage and shunt current injection at the gate side of each loop

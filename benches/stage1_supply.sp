@@ -16,11 +16,11 @@ VC3S code3 0 {vdd*(floor(code/8)%2)}
 VC4S code4 0 {vdd*(floor(code/16)%2)}
 
 * source: the preamplifier's output impedances at OUTPRE's idle level, as in stage1_loops
-VPRE pre 0 {vdd - 0.25}
+VPRE pre 0 {vdd - 0.27}
 XRT pre inp 0 sky130_fd_pr__res_high_po w=1.41 l=27.4
 XCT inp vdd sky130_fd_pr__cap_mim_m3_1 w=73.5 l=73.5
 XRTR pre inn 0 sky130_fd_pr__res_high_po w=1.41 l=15.2
-XCR inn vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=20
+XCR inn vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=14
 
 * stage 1 fed through its own supply sources
 VS1DD vdd_s1 0 {vdd}
@@ -29,10 +29,10 @@ Xdut vdd_s1 vss_s1 inp inn outp outn ib_s1 vcm1 rste rsteb c0b c1b c2b c3b c4b
 + sp sn sp sn cmo cmo fe_stage1
 
 * load: R_d and C_c at about mid-code into stage 2's virtual ground, held at VCM
-XRDP outp xp 0 sky130_fd_pr__res_high_po w=1.41 l=9.6333
-XRDN outn xn 0 sky130_fd_pr__res_high_po w=1.41 l=9.6333
-XCCP xp vg sky130_fd_pr__cap_mim_m3_1 w=52.3 l=52.3
-XCCN xn vg sky130_fd_pr__cap_mim_m3_1 w=52.3 l=52.3
+XRDP outp xp 0 sky130_fd_pr__res_high_po w=1.41 l=7.466
+XRDN outn xn 0 sky130_fd_pr__res_high_po w=1.41 l=7.466
+XCCP xp vg sky130_fd_pr__cap_mim_m3_1 w=58.47 l=58.47
+XCCN xn vg sky130_fd_pr__cap_mim_m3_1 w=58.47 l=58.47
 VVG vg vcm 0
 
 .control

@@ -20,6 +20,7 @@ set filetype=binary
 
 alterparam step_on = 1
 reset
+save v(vdd) v(outp) v(outn) v(xdut.xchain.outpre) v(xdut.xchain.refpre) v(in) v(xdut.xchain.xpre.bb) v(xdut.g) v(xdut.xchain.xpre.pg) v(xdut.xchain.ib_pre) v(xdut.xchain.xpre.nb) v(xdut.xchain.xpre.ng)
 tran 0.1n 2.3u
 let vdiff = v(outp) - v(outn)
 

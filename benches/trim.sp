@@ -28,15 +28,15 @@ Ef1a f1a_dc 0 xdut.xchain.out1p 0 1
 Vf1a f1a f1a_dc dc 0 ac 1
 Ef1b f1b_dc 0 xdut.s1sn 0 1
 Vf1b f1b f1b_dc dc 0
-XRF1A f1b f1m 0 sky130_fd_pr__res_high_po w=1.41 l=6.59
-XRF1B f1m f1a 0 sky130_fd_pr__res_high_po w=1.41 l=6.59
-XCF1 f1a f1b c0b c1b c2b c3b c4b fe_capdac_hi cnom=3.40p
+XRF1A f1b f1m 0 sky130_fd_pr__res_high_po w=1.41 l=8.55
+XRF1B f1m f1a 0 sky130_fd_pr__res_high_po w=1.41 l=8.55
+XCF1 f1a f1b c0b c1b c2b c3b c4b fe_capdac_hi cnom=2.68p
 
 * C_c with R_d, in series from OUT1P into stage 2's virtual ground
 Ecca cca_dc 0 xdut.xchain.out1p 0 1
 Vcca cca cca_dc dc 0 ac 1
-XRD cca ccx 0 sky130_fd_pr__res_high_po w=1.41 l=9.6333
-XCC ccx ccb c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b vdd 0 fe_capdac cnom=5.00p
+XRD cca ccx 0 sky130_fd_pr__res_high_po w=1.41 l=7.466
+XCC ccx ccb c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b vdd 0 fe_capdac cnom=6.25p
 Eccb ccb 0 xdut.s2sp 0 1
 Cw_ccx ccx 0 10f
 
@@ -45,14 +45,14 @@ Ef2a f2a_dc 0 outp 0 1
 Vf2a f2a f2a_dc dc 0 ac 1
 Ef2b f2b_dc 0 xdut.s2sn 0 1
 Vf2b f2b f2b_dc dc 0
-XRF2 f2b f2a 0 sky130_fd_pr__res_high_po w=1.41 l=66.07
-XCF2 f2a f2b c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b vdd 0 fe_capdac cnom=0.80p
+XRF2 f2b f2a 0 sky130_fd_pr__res_high_po w=1.41 l=44.96
+XCF2 f2a f2b c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b vdd 0 fe_capdac cnom=1.169p
 
 * CT with RT, from OUTPRE to VDD
 Eta ta_dc 0 xdut.xchain.outpre 0 1
 Vta ta ta_dc dc 0 ac 1
 XRT vdd ta 0 sky130_fd_pr__res_high_po w=1.41 l=27.4
-XCT ta vdd c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b vdd 0 fe_capdac_gnd cnom=10.33p
+XCT ta vdd c0b c1b c2b c3b c4b fe_capdac_vdd cnom=10.33p
 
 * The replica is measured in place, with all that loads its node, by driving the top of R_rep at the
 * threshold level while the charge switch is open. The link is a teraohm during the trim search.

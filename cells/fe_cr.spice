@@ -2,16 +2,18 @@
 
 .subckt fe_cr VDD VSS INP INN OUTP OUTN VCM1 RSTE RSTEB C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B
 
-* R_d 1.25k, the input resistor of stage 2 (gain R_f2/R_d)
-* Half of the first 2.5k, because R_d's noise reaches the output through stage 2's whole gain.
-XRDP INP XP VSS sky130_fd_pr__res_high_po w=1.41 l=4.214
-XRDN INN XN VSS sky130_fd_pr__res_high_po w=1.41 l=4.214
-* C_c array, 10.5 pF at code 15.5, so R_d C_c is about 13.1 ns; switches on the virtual-ground side.
+* R_d 2.0k, the input resistor of stage 2 (gain R_f2/R_d)
+* Below the first 2.5k because R_d's noise reaches the output through stage 2's whole gain, and not
+* lower because C_c's current at a full-scale edge comes from stage 1's output branches, which run out
+* at slow: with R_d at 1.25k the linearity bench read 1.70% there (4.5% lost at full scale after the
+* C-R while stage 1's own peak stayed linear), at 1.6k 1.03% and at 2.0k 0.80%.
+XRDP INP XP VSS sky130_fd_pr__res_high_po w=1.41 l=7.466
+XRDN INN XN VSS sky130_fd_pr__res_high_po w=1.41 l=7.466
+* C_c array, 6.56 pF at code 15.5, so R_d C_c is about 13.1 ns; switches on the virtual-ground side.
 * C_c and C_f2 are 4% short of stage 1's time constant, which centred the chain with the extracted
-* stage 1 in the peaking-time row at the landing. With stage 2 at 5.3 the schematic chain reads 40.8 ns
-* at slow and 35.2 ns at fast, and the drawn stage 1 added about 1.5 ns there.
-XCCP XP OUTP C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac cnom=10.00p
-XCCN XN OUTN C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac cnom=10.00p
+* stage 1 in the peaking-time row at the landing.
+XCCP XP OUTP C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac cnom=6.25p
+XCCN XN OUTN C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac cnom=6.25p
 
 * reset: the coupling nodes meet at stage 1's output common mode (VCM1), inside the band where
 * switches on the substrate are off at ss and -40 C, so both halves sit in wells tied to VCM1

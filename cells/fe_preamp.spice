@@ -5,9 +5,9 @@
 * bias from fe_bias (10 uA sunk from IB)
 XMPD IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPN NB PG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* W/L of 1/2 at 0.38 V overdrive, so the sinks that mirror it have a low gm and little noise; L = 4
-* matches the sink
-XMND NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* W/L of 3/4, so the sink that mirrors it keeps a low gm and little noise but leaves IN out of triode
+* at ff and 85 C, where a 2/4 diode put it 0.8 mV into triode at idle; L = 4 matches the sink
+XMND NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * gate-line filters
 * The sources and sinks multiply the reference's noise, and the replica cannot cancel it, so both
@@ -50,9 +50,9 @@ XMBL BO PG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=75 mult=75 ad=2.32 as=2.3
 * wide, so it stays in weak inversion up to its quiescent current plus 250 uA
 XMCG OUTPRE CGG IN IN sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=60 mult=60 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* quiescent sink at IN, 60 uA, which is also the common-gate device's idle current; 4/4 rather than
-* 2/2 for a quarter of the flicker noise power
-XMNS IN NG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* quiescent sink at IN, 60 uA, which is also the common-gate device's idle current; L = 4 for little
+* flicker noise
+XMNS IN NG VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 m=3 mult=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * PMOS source at OUTPRE, about 86 uA at tt, so OUTPRE idles 0.26 to 0.27 V below VDD over the corners
 XMPS OUTPRE PG VDD VDD sky130_fd_pr__pfet_01v8 w=8.4 l=0.5 m=9 mult=9 ad=2.44 as=2.44 pd=17.38 ps=17.38

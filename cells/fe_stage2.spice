@@ -2,13 +2,13 @@
 
 .subckt fe_stage2 VDD VSS SP SN OUTP OUTN IB VCM RSTE RSTEB C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B SPG SNG CMO CMG
 
-* R_f2 6.65k against R_d 1.25k in fe_cr
-* The chain's gain came out 7% below the resistor ratio with the first 6.2k, which R_f2 makes up.
-XRFP SN OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=27.625
-XRFN SP OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=27.625
-* C_f2 array, 1.96 pF at code 15.5, so R_f2 C_f2 is about 13.0 ns (4% short, as C_c in fe_cr)
-XCFP OUTP SN C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac cnom=1.87p
-XCFN OUTN SP C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac cnom=1.87p
+* R_f2 10.64k against R_d 2.0k in fe_cr, a gain of 5.32
+* The chain's gain comes out about 7% below the resistor ratio, which R_f2 makes up.
+XRFP SN OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=44.96
+XRFN SP OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=44.96
+* C_f2 array, 1.23 pF at code 15.5, so R_f2 C_f2 is about 13.0 ns (4% short, as C_c in fe_cr)
+XCFP OUTP SN C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac cnom=1.169p
+XCFN OUTN SP C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac cnom=1.169p
 
 * reset: outputs together and summing nodes together, C_f stays charged
 * NMOS in an isolated p-well tied to VCM, where every node here idles, about 500 Ohm at ss and -40 C
@@ -73,14 +73,15 @@ XMSINKP SINKP NSINK SRCP VSS sky130_fd_pr__nfet_01v8 w=290 l=0.5 ad=84.1 as=84.1
 XRSP SRCP VSS VSS sky130_fd_pr__res_high_po w=5.73 l=3.731
 XMSINKN SINKN NSINK SRCN VSS sky130_fd_pr__nfet_01v8 w=290 l=0.5 ad=84.1 as=84.1 pd=580.58 ps=580.58
 XRSN SRCN VSS VSS sky130_fd_pr__res_high_po w=5.73 l=3.731
-* 6 pF across the outputs sets the loop crossover, which is part of the shaping and holds the
-* closed-loop noise bandwidth down. 7.4 pF with 32-unit tails and 33-unit branches read 91.8 nA of
-* ENI at fast against 95.4, but a full-scale edge at slow then cut one side of the pair to 18 uA and
-* the linearity bench read 1.93% there against 1.36.
+* 6.7 pF across the outputs sets the loop crossover, which is part of the shaping and holds the
+* closed-loop noise bandwidth down. It trades ENI at fast against linearity at slow, where a
+* full-scale edge steers most of the pair's current: with R_d at 2.0k, 6.0 pF read 98.5 nA and 0.80%,
+* 6.7 pF 96.8 nA and 0.88%, and 7.4 pF 95.2 nA and 0.97%.
 XCD1 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=27.2361 l=27.2361
 XCD2 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=27.2361 l=27.2361
 XCD3 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=27.2361 l=27.2361
 XCD4 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=27.2361 l=27.2361
+XCD5 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=19.259 l=19.259
 
 * common-mode feedback: resistive sense, NMOS pair against VCM, the reference side diode sets part of the top current
 * 40k each

@@ -45,10 +45,6 @@ Rsens sens in {sensor_r}
 Cadcp outp 0 2p
 Cadcn outn 0 2p
 
-* CT alone at the same code, pulled down further than OUTPRE falls and brought back
-Vct ct 0 pwl(0 {{vdd-0.25}} {start} {{vdd-0.25}} {plate_fall_end} {{vdd-1.05}} {plate_hold_end} {{vdd-1.05}} {stop} {{vdd-0.25}})
-Xct ct vdd code0 code1 code2 code3 code4 0 0 0 0 0 vdd 0 fe_capdac_gnd {ct_size}
-
 .control
 set num_threads=1
 .include {root}/benches/inc/sar.inc
@@ -68,7 +64,6 @@ alterparam tri_on = 1
 reset
 tran 0.2n {stop}
 write chain_tran.raw v(outp) v(outn)
-write chain_plates.raw v(ct) i(vct) v(xct.xbit0.x) v(xct.xbit1.x) v(xct.xbit2.x) v(xct.xbit3.x) v(xct.xbit4.x)
 .endc
 .end
 """
@@ -142,28 +137,20 @@ def triangle_values() -> dict[str, float]:
     }
 
 
-def ct_size(netlist: Path) -> str:
-    """CT's size as the preamplifier instantiates it."""
+def ct_switching(netlist: Path) -> str:
+    """The array cell of CT as the preamplifier instantiates it."""
     for line in netlist.read_text(errors="replace").splitlines():
         words = line.split()
-        if words and words[0] == "XCT" and words[-2] == "fe_capdac_gnd" and words[-1].startswith("cnom="):
-            return words[-1]
-    raise BenchError(f"{netlist} has no CT array (XCT ... fe_capdac_gnd cnom=...)")
+        if words and words[0] == "XCT" and words[-1].startswith("cnom="):
+            return words[-2]
+    raise BenchError(f"{netlist} has no CT array (XCT ... cnom=...)")
 
 
-def fit_plates(folder: Path, code: int) -> dict[str, float]:
-    """The off plates of CT and their clamp, from the array's own run at the found code."""
-    off = [bit for bit in range(5) if not (code >> bit) & 1]
-    if not off:
-        return {"c_plate": 0.0, "i_plate": 1e-15, "v_plate": 30e-3, "plate_fit_error_pct": 0.0}
-    run = read_vectors(folder / "chain_plates.raw")
-    time = np.real(run["time"])
-    inside = (time >= TRIANGLE_START - 10e-9) & (time <= TRIANGLE_START + RECORD_LENGTH)
-    plate = np.real(run[f"v(xct.xbit{off[-1]}.x)"])
-    clamp = fit.fit_plate_clamp(time[inside], np.real(run["v(ct)"])[inside], -np.real(run["i(vct)"])[inside],
-                                plate[inside])
-    return {"c_plate": clamp.capacitance, "i_plate": clamp.saturation_current, "v_plate": clamp.slope,
-            "plate_fit_error_pct": clamp.error_pct}
+def fit_plates(netlist: Path) -> dict[str, float]:
+    """CT's off plates: no clamp, because its bits are switched at VDD and OUTPRE falls away from VDD."""
+    if ct_switching(netlist) != "fe_capdac_vdd":
+        raise BenchError(f"{netlist}: CT is not switched at VDD, and the model carries no clamp for it")
+    return {"c_plate": 0.0, "i_plate": 1e-15, "v_plate": 30e-3, "plate_fit_error_pct": 0.0}
 
 
 def differential_peak(path: Path) -> tuple[float, float, np.ndarray, np.ndarray]:
@@ -333,15 +320,12 @@ def main() -> int:
     sensor = {"sensor_c": fit.SENSOR_CAPACITANCE, "sensor_r": fit.SENSOR_RESISTANCE}
 
     chain_deck = folder / "chain.sp"
-    plates = {"ct_size": ct_size(Path(netlist)), "plate_fall_end": TRIANGLE_START + 50e-9,
-              "plate_hold_end": TRIANGLE_START + 200e-9}
-    chain_deck.write_text(CHAIN_DECK.format(header=header, netlist=netlist, root=ROOT, **triangle, **sensor,
-                                            **plates))
+    chain_deck.write_text(CHAIN_DECK.format(header=header, netlist=netlist, root=ROOT, **triangle, **sensor))
     run_ngspice(chain_deck, folder / "chain.log")
 
     parameters, quality = fit_chain(folder)
     parameters["code"] = found_code(folder / "chain.log")
-    clamp = fit_plates(folder, int(parameters["code"]))
+    clamp = fit_plates(Path(netlist))
     quality["plate_fit_error_pct"] = clamp.pop("plate_fit_error_pct")
     parameters.update(clamp)
     (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")

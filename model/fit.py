@@ -145,50 +145,6 @@ def fit_input(frequency, measured) -> tuple[float, float, float]:
 
 
 @dataclass(frozen=True)
-class PlateFit:
-    capacitance: float
-    saturation_current: float
-    slope: float
-    error_pct: float
-
-
-def fit_plate_clamp(time, drive, current, plate) -> PlateFit:
-    """The off plates of a capacitor array and the clamp that their switches make below VSS.
-
-    The array's terminal is driven and its current is read. While every plate follows the terminal the current
-    is C dV/dt with C the fixed and switched-on part. Below some hundreds of millivolts the off switches conduct
-    from VSS, and the off plates' share c d(V - v)/dt flows through them, which is fitted as a diode,
-    i_s (exp(-v / v_s) - 1). Returns c, i_s and v_s, and the rms error of the fitted current in % of its peak.
-    """
-    time = np.asarray(time, dtype=float)
-    drive, current, plate = (np.asarray(values, dtype=float) for values in (drive, current, plate))
-    if not (time.shape == drive.shape == current.shape == plate.shape) or time.size < 20:
-        raise MeasureError("the array's run needs time, drive, current and plate of one length")
-    if not (np.all(np.isfinite(drive)) and np.all(np.isfinite(current)) and np.all(np.isfinite(plate))):
-        raise MeasureError("NaN or infinite point in the array's run")
-    slope = np.gradient(drive, time)
-    across = np.gradient(drive - plate, time)
-    if np.max(np.abs(across)) < 1e-3 * np.max(np.abs(slope)):
-        raise MeasureError("the off plates never clamp in the array's run")
-    (_, capacitance), *_ = np.linalg.lstsq(np.column_stack((slope, across)), current, rcond=None)
-    if not capacitance > 0:
-        raise MeasureError(f"the off plates fit to {capacitance:g} F")
-    clamp = -capacitance * across
-    peak = np.max(np.abs(clamp))
-    used = (clamp > 0.02 * peak) & (plate < 0)
-    if np.count_nonzero(used) < 10 or peak <= 0:
-        raise MeasureError("the off plates never clamp in the array's run")
-    gradient, intercept = np.polyfit(plate[used], np.log(clamp[used]), 1)
-    if not gradient < 0:
-        raise MeasureError("the clamp current does not rise as the plates fall")
-    slope_voltage = -1.0 / gradient
-    saturation = math.exp(intercept)
-    fitted = saturation * np.expm1(-plate[used] / slope_voltage)
-    error = float(100 * np.sqrt(np.mean((fitted - clamp[used]) ** 2)) / peak)
-    return PlateFit(float(capacitance), saturation, slope_voltage, error)
-
-
-@dataclass(frozen=True)
 class NoiseFit:
     white: float
     flicker: float

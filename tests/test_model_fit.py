@@ -64,42 +64,6 @@ def test_garbled_response_fails():
         fit.fit_input(FREQUENCY, broken)
 
 
-def clamped_array(capacitance, saturation, slope_voltage):
-    time = np.linspace(0, 600e-9, 6001)
-    drive = np.interp(time, [0, 50e-9, 100e-9, 250e-9, 600e-9], [1.4, 1.4, 0.6, 0.6, 1.4])
-    plate = np.zeros_like(time)
-    for index in range(1, time.size):
-        step = time[index] - time[index - 1]
-        guess = plate[index - 1] + drive[index] - drive[index - 1]
-        value = guess
-        for _ in range(50):
-            flow = saturation * np.expm1(-value / slope_voltage)
-            residual = value - guess - step * flow / capacitance
-            value -= residual / (1 + step * saturation * np.exp(-value / slope_voltage) / (capacitance * slope_voltage))
-        plate[index] = value
-    fixed = 5e-12
-    current = fixed * np.gradient(drive, time) + capacitance * np.gradient(drive - plate, time)
-    return time, drive, current, plate
-
-
-def test_plate_clamp_comes_back():
-    time, drive, current, plate = clamped_array(7e-12, 1e-13, 30e-3)
-    assert -0.7 < plate.min() < -0.5
-    result = fit.fit_plate_clamp(time, drive, current, plate)
-    assert result.capacitance == pytest.approx(7e-12, rel=0.02)
-    assert result.slope == pytest.approx(30e-3, rel=0.05)
-    at_one_microamp = -result.slope * np.log(1e-6 / result.saturation_current)
-    assert at_one_microamp == pytest.approx(-30e-3 * np.log(1e-6 / 1e-13), abs=5e-3)
-
-
-def test_array_that_never_clamps_fails():
-    time = np.linspace(0, 600e-9, 601)
-    drive = np.interp(time, [0, 100e-9, 600e-9], [1.4, 1.3, 1.4])
-    plate = drive - 1.4
-    with pytest.raises(MeasureError):
-        fit.fit_plate_clamp(time, drive, 5e-12 * np.gradient(drive, time), plate)
-
-
 def test_reference_follows_as_one_pole():
     measured = fit.lowpass(FREQUENCY, 0.2, 100e-9)
     result, _ = fit.fit_block(FREQUENCY, measured, fit.lowpass, [0.5, 70e-9], [1e-3, 1e-9], [10, 1e-5])
