@@ -16,7 +16,7 @@ VC3S code3 0 {vdd*(floor(code/8)%2)}
 VC4S code4 0 {vdd*(floor(code/16)%2)}
 
 * source: the preamplifier's output impedances at OUTPRE's idle level, as in stage1_loops
-VPRE pre 0 {vdd - 0.27}
+VPRE pre 0 {vdd - 0.28}
 XRT pre inp 0 sky130_fd_pr__res_high_po w=1.41 l=27.4
 XCT inp vdd sky130_fd_pr__cap_mim_m3_1 w=73.5 l=73.5
 XRTR pre inn 0 sky130_fd_pr__res_high_po w=1.41 l=15.2

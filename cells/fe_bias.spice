@@ -36,22 +36,23 @@ XMOS1 IB_S1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58
 XMOS2 IB_S2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * VCM divider, cut at its foot
-* about 45 uA each divider, so with 3 pF the node settles to 2 mV within 220 ns of power-down release
-* the foot switch is about 1% of the lower leg, which is shortened to match
-XRCM1 VDD VCM VSS sky130_fd_pr__res_high_po w=0.69 l=41
-XRCM2 VCM FCM VSS sky130_fd_pr__res_high_po w=0.69 l=40.6
+* about 23 uA each divider, which keeps the supply at tt under 4 mA; with 3 pF the node settles to 2 mV
+* about 450 ns after power-down release, before RST falls at 800 ns
+* the foot switch is about 0.5% of the lower leg, which is shortened to match
+XRCM1 VDD VCM VSS sky130_fd_pr__res_high_po w=0.69 l=82
+XRCM2 VCM FCM VSS sky130_fd_pr__res_high_po w=0.69 l=81.6
 XMFCM FCM PDBI VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCCM1 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 XCCM2 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
-* VCM1 divider, 0.56 VDD
-* Stage 1's outputs swing apart from VCM1 on a pulse. At 0.58 VDD the rising side's PMOS cascode kept
-* 100 mV above VDSAT at the full-scale peak at slow and the falling side's NMOS cascode 328 mV, so the
-* middle of that range is near 0.51 VDD. VCM1 also sets the DC that R_in1 and R_f1 draw from OUTPRE,
-* and every 0.01 VDD lower takes about 7 mV off OUTPRE's idle headroom at slow, so it goes only part
-* of the way. The PMOS reset and trim switches at stage 1's nodes still conduct at ss and -40 C.
-XRC11 VDD VCM1 VSS sky130_fd_pr__res_high_po w=0.69 l=36.424
-XRC12 VCM1 FC1 VSS sky130_fd_pr__res_high_po w=0.69 l=46.176
+* VCM1 divider, 0.58 VDD
+* Stage 1's outputs swing apart from VCM1 on a pulse, and at 0.58 VDD the rising side keeps about
+* 80 mV above VDSAT at the full-scale peak at slow. VCM1 also sets the DC that R_in1 and R_f1 draw from
+* OUTPRE: 0.56 VDD left OUTPRE 0.298 V below VDD at slow and the booster load 23 mV of margin at a
+* steady 250 uA, against 0.27 V and about 200 mV at 0.58 VDD. The PMOS reset and trim switches at
+* stage 1's nodes still conduct at ss and -40 C.
+XRC11 VDD VCM1 VSS sky130_fd_pr__res_high_po w=0.69 l=69.4
+XRC12 VCM1 FC1 VSS sky130_fd_pr__res_high_po w=0.69 l=95.8
 XMFC1 FC1 PDBI VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCC11 VCM1 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 XCC12 VCM1 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
