@@ -36,7 +36,7 @@ XMOS1 IB_S1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58
 XMOS2 IB_S2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * VCM divider, cut at its foot
-* about 23 uA each divider, which keeps the supply at tt under 4 mA; with 3 pF the node settles to 2 mV
+* about 23 uA each divider, which keeps the supply at tt under 4 mA; with 3 pF VCM settles to 2 mV
 * about 450 ns after power-down release, before RST falls at 800 ns
 * the foot switch is about 0.5% of the lower leg, which is shortened to match
 XRCM1 VDD VCM VSS sky130_fd_pr__res_high_po w=0.69 l=82
@@ -54,8 +54,10 @@ XCCM2 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 XRC11 VDD VCM1 VSS sky130_fd_pr__res_high_po w=0.69 l=69.4
 XRC12 VCM1 FC1 VSS sky130_fd_pr__res_high_po w=0.69 l=95.8
 XMFC1 FC1 PDBI VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* VCM1 has one plate, so that it follows a supply step about as fast as OUTPRE and REFPRE. A lag drives
+* a current through R_in1 and R_f1 into their unequal source impedances, and two plates here read
+* 3.19 mV on the supply-step row at slow.
 XCC11 VCM1 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-XCC12 VCM1 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
 * estimated wire loads until the block is drawn
 Cw_VBN VBN VSS 15f

@@ -424,12 +424,24 @@ The active current follows the reference current, which goes as T/R. The tt and 
 come from the sign-off run above, and the slow and fast active figures from ``signoff sim
 signoff/frontend.toml supply --corner slow`` and ``--corner fast``, with stage 1 extracted.
 
+Steady input current
+--------------------
+
+The preamplifier is built for the detector's pulses, and a steady current moves OUTPRE further than a
+triangle of the same peak. At slow (ss, 1.62 V, -40 C) every device of the signal path (booster, its
+load, the common-gate device, the sink at IN and the PMOS source) stays 50 mV or more out of triode up
+to a steady input current of 221 uA; above that the common-gate device enters triode and the output no
+longer follows the input. At tt and fast the signal path holds a steady 250 uA. The figure comes from
+the headroom bench's sweep of the steady current (``signoff sim signoff/frontend.toml headroom --corner
+slow``, commit e34a583, stage 1 extracted, the rest schematic). A 250 uA triangle keeps every device
+141 mV or more out of triode at its peak at slow (row signal_path_headroom).
+
 Area
 ----
 
-Stage 1 is drawn (``layout/fe_stage1.tcl``) and measures 150.3 um by 165.9 um, 24,930 um2 (the area
+Stage 1 is drawn (``layout/fe_stage1.tcl``) and measures 173.2 um by 172.6 um, 29,890 um2 (the area
 figure of the LVS check in the sign-off of ``signoff/stage1.toml``). The other blocks are not drawn
-yet, so the macro's area is an estimate of about 0.12 mm2, drawn the way stage 1 is:
+yet, so the macro's area is an estimate of about 0.15 mm2, drawn the way stage 1 is:
 
 .. list-table::
    :header-rows: 1
@@ -438,17 +450,17 @@ yet, so the macro's area is an estimate of about 0.12 mm2, drawn the way stage 1
    * - Part
      - Area (mm2)
    * - Stage 1, drawn
-     - 0.025
-   * - Trim arrays of the other blocks (CT, C_c, C_f2, replica), 16,700 um2 of MIM plates at the 2.2
-       times overhead of stage 1's arrays
-     - 0.037
-   * - Single MIM capacitors (REFPRE filter, VCM and VCM1 filters, stage 2's output and CMFB
-       capacitors, tuner threshold), 19,500 um2 of plates at 1.3 times
-     - 0.025
+     - 0.030
+   * - Trim arrays of the other blocks (CT, REFPRE's capacitor, C_c, C_f2, replica), 27,100 um2 of
+       MIM plates at the 2.2 times overhead of stage 1's arrays
+     - 0.060
+   * - Single MIM capacitors (BB filter, REFPRE's share to VSS, VCM and VCM1 filters, stage 2's output
+       and CMFB capacitors, tuner threshold), 13,500 um2 of plates at 1.3 times
+     - 0.018
    * - Transistors and resistors of the preamplifier, stage 2, bias, tuner and input buffers
      - 0.019
    * - Wiring between the blocks, 15%
-     - 0.016
+     - 0.019
 
 The MIM plates lie between metal3 and metal4, so drawing them over the transistors would save part of
 this.

@@ -200,3 +200,101 @@ figures hid or explained. Figures are from the schematic, in the runs named.
      - trim and reset unguarded
      - A trim-step row and a reset row of our own, each shown to fail with the first landing's switches.
      - rows trim_step_min, trim_step_max, reset_hold
+
+Review of the second landing
+----------------------------
+
+The landing with stage 1 drawn was read device by device and probed outside the project (cases S1 to
+S9 here), and the plan that followed was worked by hand with a linear pole model of the chain (P1 to P4).
+Figures are from the runs named in the design failure notes, with stage 1 extracted and the other blocks
+as schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - ENI read 109.9 nA at fast. R_in1 takes about 60% of the detector current at OUTPRE and stage 2 held
+       most of the gain (6.2 against 1.2), so R_d, R_f2 and stage 2's OTA were amplified six times.
+     - eni missed at fast
+     - Stage 1 at a gain of 1.5 (R_f1 4.4 kOhm, C_f1 scaled), stage 2 at 5.32 with R_d 2.0 kOhm and
+       R_f2 10.64 kOhm, and stage 2's output capacitor at 6.7 pF. Halving R_d to 1.25 kOhm was built and
+       read 93.6 nA, but 1.70% of linearity at slow, because C_c's current on a full-scale edge comes
+       from stage 1's output branches. The chain reads 97.4 nA at fast.
+     - row eni; the noise bench's ENI by block
+   * - S2
+     - CT's off plates, switched to VSS, were pulled below VSS by OUTPRE's fall and their NMOS conducted in
+       reverse, so the gain depended on the pulse history.
+     - 1.8% between two full-scale pulses at slow
+     - CT is an array switched at VDD by PMOS in the VDD well (fe_capdac_vdd), with the same law of code.
+     - row history (0.5%), shown failing at 1.844% with the landed array
+   * - S3
+     - The common-gate device was in deep triode at a steady 250 uA at slow, which the headroom bench's
+       tangent criterion could not see.
+     - headroom judged by a blind criterion
+     - Every signal-path device is judged on VDS - VDSAT from the model at the peak of a 250 uA triangle,
+       and the PMOS source at zero input. The largest steady current that keeps the signal path 50 mV out
+       of triode at slow (221 uA) is stated in the datasheet.
+     - rows signal_path_headroom and booster_headroom
+   * - S4
+     - pm_rgc at slow was measured with OUTPRE collapsed by a steady 250 uA, on a loop with 0.18 dB of gain.
+     - a margin that meant nothing
+     - The RGC loop is broken at slow with current added into OUTPRE, so that the common-gate device
+       carries its quiescent current plus 250 uA at the triangle peak's OUTPRE level. The bench prints the
+       loop's gain at 1 kHz beside its margin (36 dB at slow).
+     - row pm_rgc, loops bench
+   * - S5
+     - Comments gave OUTPRE's idle level, the booster current at slow and the supply current as planned.
+     - wrong values carried into budgets
+     - Comments state the values as built, and the datasheet gives the supply current at every corner.
+     - reading of the cells; supply bench at slow and fast
+   * - S6
+     - Stage 1's VDD and VSS entered through 4 via1 and 4 via2 cuts and a 1.6 um spine, about twice their
+       rating at fast.
+     - electromigration
+     - Spines of 7.6 and 8.0 um, 46 and 48 via1 and 19 and 20 via2 cuts in the pins.
+     - row stage1_supply_density (2 or more), shown failing at 0.457 on the landed layout
+   * - S7
+     - The summing nodes' switch tub hung on SN alone, 27.7 fF more on SN than on SP.
+     - substrate coupling into the summing nodes
+     - One tub a side.
+     - row stage1_sn_sp_balance (5%), shown failing at 9.91% on the landed layout
+   * - S8
+     - SP and SN reached the pair's gates only at the top level, through unmodelled wire.
+     - loop and pulse figures without that wire
+     - Joined inside the block through metal links that the loop benches inject across.
+     - stage1_loops, pm_dm1 and pulse on the new extraction
+   * - S9
+     - The input pair had no guard ring.
+     - substrate noise into the pair
+     - A ring of substrate taps around the pair.
+     - DRC and LVS of the drawn block
+   * - P1
+     - Stage 1 at a gain of 1.8 would swing 1.07 V differential at slow, outside its folded-cascode range.
+     - linearity at slow
+     - Gain of 1.5 with VCM1 at 0.58 VDD. A lower VCM1 draws more DC from OUTPRE and cost the booster's
+       headroom at a steady 250 uA, so it stays.
+     - row stage1_swing_margin (50 mV), shown failing at 42.5 mV with a gain of 1.8
+   * - P2
+     - BB's 40 pF filter to VDD let BB follow a supply step, and IN followed it, so the step passed through
+       the common-gate device like a detector charge.
+     - supply rejection
+     - BB comes from an NMOS diode's level, filtered to VSS, with a small share to VDD that cancels the
+       booster load's step.
+     - row supply_step (2 mV), shown failing at 137.6 mV as landed
+   * - P3
+     - OUTPRE and REFPRE followed VDD with different time constants, matched at one corner only.
+     - supply rejection at slow and fast
+     - REFPRE's capacitor is an array on CT's code and law, with a share to VSS like OUTPRE's.
+     - row supply_step at every corner
+   * - P4
+     - A headroom rule at a steady 250 uA forced a DC loop that the wake-up row cannot carry.
+     - wake-up or linearity
+     - The signal path is judged at the triangle's peak, and no DC loop is added. The steady limit is
+       stated in the datasheet.
+     - row signal_path_headroom

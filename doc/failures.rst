@@ -460,9 +460,10 @@ Sink at IN on the edge of triode at fast
   where IN dips by 2 mV (signal_path_headroom -3.0 mV, headroom bench at fast, commit f89a363). The
   sink runs at a high overdrive on purpose, for a low gm and little noise, and at fast it carries 1.5
   times its current. The booster's body bias now falls when hot, so IN idles about 12 mV higher at
-  fast than with the 0.14 VDD divider, and the sink was deeper in triode before. The row stays
-  missed at fast. A wider sink and bias diode would buy the room at the cost of sink noise at fast,
-  where the ENI row is already missed, and that trade has not been run.
+  fast than with the 0.14 VDD divider, and the sink was deeper in triode before. The sink is now 6/4
+  (three fingers) and its bias diode 3/4, the same ratio at a lower overdrive, and the sink keeps
+  82.3 mV at fast (`signoff sim signoff/frontend.toml headroom --corner fast`, commit f264960, stage 1
+  extracted). The noise bench at fast read 96.8 nA before the change and 97.1 nA after it.
 
 Linearity at slow after the history fix
   With CT switched at VDD, OUTPRE's swing per microampere on the linearity bench's triangles at slow
@@ -474,3 +475,78 @@ Linearity at slow after the history fix
   not, so the rest of the compression is in the shaper, whose stage 1 now carries a gain of 1.5 at
   slow. The small-signal gain at slow also fell by 3% with the new REFPRE network, which has not been
   traced.
+
+Stage 1 starved by C_c's current at slow
+  With every branch merged (stage 1 at 1.5, R_d at 1.25 kOhm with C_c at cnom 10 pF, R_f2 6.65 kOhm,
+  CT and REFPRE switched at VDD) the linearity bench read 1.70% at slow and the noise bench 93.6 nA at
+  fast (`signoff sim signoff/frontend.toml linearity --corner slow` and `noise --corner fast`, commit
+  d94228f, stage 1 extracted). OUTPRE's swing was linear to 0.6%, and so was stage 1's differential
+  peak (0.708 V against ten times 0.0708 V), but the output after the C-R and stage 2 sat 4.5% below
+  ten times its 25 uA value, with stage 2's summing nodes 115 mV apart at the peak. More current in
+  stage 2 helped little: tails 26% larger read 1.49%, and stage 2's output capacitor at 4.45 pF read
+  1.60% (the same run's netlist with those devices changed). R_d is the lever, because C_c's current on
+  a full-scale edge comes from stage 1's output branches, which run at 0.65 of their current at slow.
+  The same netlist with R_d at 1.6 kOhm read 1.03%, and at 2.0 kOhm 0.80%, C_c and stage 2's
+  feedback scaled to keep every time constant and the gain. R_d is now 2.0 kOhm (C_c at cnom 6.25 pF,
+  R_f2 10.64 kOhm, C_f2 at cnom 1.169 pF).
+
+ENI at fast with R_d at 2.0 kOhm
+  The larger R_d costs noise, and stage 2's output capacitor buys it back at the cost of linearity at
+  slow. On the netlist of the run above, with stage 1 extracted, the noise bench at fast and the
+  linearity bench at slow read:
+
+  ============  =========  ===========  ==================
+  R_d           XCD        ENI at fast  linearity at slow
+  ============  =========  ===========  ==================
+  1.25 kOhm     6.0 pF     93.6 nA      1.70%
+  1.6 kOhm      6.0 pF     96.0 nA      1.03%
+  2.0 kOhm      6.0 pF     98.5 nA      0.80%
+  2.0 kOhm      6.7 pF     96.8 nA      0.88%
+  2.0 kOhm      7.4 pF     95.2 nA      0.97%
+  2.2 kOhm      7.4 pF     96.3 nA      0.91%
+  2.5 kOhm      8.9 pF     94.9 nA      1.06%
+  ============  =========  ===========  ==================
+
+  The design keeps 2.0 kOhm and 6.7 pF. With the wider sink at IN and VCM1 back at 0.58 VDD the noise
+  bench reads 97.4 nA at fast (commit e34a583), inside the 100 nA limit but 2.4 nA above the 95 nA we
+  aimed at. Stage 1 at its drawn current cannot take a smaller R_d at slow, and more current anywhere
+  meets the supply row at tt.
+
+VCM1 and the booster's headroom at a steady 250 uA
+  VCM1 at 0.56 VDD, chosen to centre stage 1's outputs, draws more DC from OUTPRE through R_in1 and
+  R_f1. With the merged preamplifier OUTPRE then idled 0.298 V below VDD at slow, and at a steady
+  250 uA the booster load kept 23.2 mV against the booster_headroom row's 50 mV (`signoff sim
+  signoff/frontend.toml headroom --corner slow`, commit f264960). VCM1 is back at 0.58 VDD, where
+  OUTPRE idles 0.284 V below VDD at slow, the booster load keeps 153.6 mV and stage 1's outputs keep
+  74.1 mV at the full-scale peak (headroom and stage1_swing benches at slow, commit e34a583).
+
+Supply current at tt on the limit
+  With stage 2's larger tails and branches the supply bench read 3.998 mA at tt against the 4 mA row
+  (commit f264960). The VCM and VCM1 dividers now run at about 23 uA each instead of 45 uA, and settle
+  within about 450 ns of power-down release, before RST falls. The supply bench reads 3.957 mA at tt
+  (commit e34a583). The whole sign-off run of commit d5bf3f9 then read 3.19, 2.64 and 2.23 mV on the
+  supply-step row at slow, tt and fast, against 1.94, 1.42 and 1.42 mV before. VCM1's divider, at twice
+  the resistance on the same two plates, lagged a supply step by twice as long, and the lag drove a
+  current through R_in1 and R_f1 into the unequal source impedances of OUTPRE and REFPRE. With VCM1's
+  divider at its old current the step read 1.82 mV at slow, and with one plate on the new divider
+  1.85 mV (`signoff sim signoff/frontend.toml supply_step --corner slow`, each on a copy of commit
+  d5bf3f9 with that change). VCM1 keeps the new divider and one plate.
+
+Model agreement at slow without CT's clamp
+  The model carried the clamp of CT's off plates below VSS, which set most of the chain's compression
+  at slow. With CT switched at VDD there is no clamp, the model bench no longer fits one, and the
+  model is linear. The chain's full scale at slow sits 2.95% below ten times its 25 uA response,
+  because stage 1's output branches and stage 2's pair slew on a full-scale edge when cold, so the
+  model reads 3.54% above the transistors at slow against the 3% row (model bench at slow, commit
+  e34a583), and 0.71% and 0.65% at tt and fast (commit f264960). Stage 1's bias raised by 20% and 40%
+  took the compression to 2.35% and 2.11% (the linearity run's netlist with XMOS1 widened), which the
+  supply row at tt cannot pay for. The row stays on the pending list until the model carries the
+  shaper's slew.
+
+Benches that kept every node
+  The pulse bench took 7.6 minutes at tt, because ngspice kept every node of the chain at every 0.05 ns
+  step. The long benches now save only the vectors that they read and let the step grow to 0.5 ns
+  between the stimulus's own breakpoints. The pulse bench at tt then took 38 s and read the same
+  peaking time to 0.003 ns and the same peak to 0.01%, and the linearity bench at tt took 115 s
+  instead of about 15 minutes with the same full scale to 0.004% and INL to 0.003 points (runs on the
+  schematic at commit 61a804e, each deck run once as it was and once changed).

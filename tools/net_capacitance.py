@@ -13,6 +13,8 @@ import os
 import sys
 from pathlib import Path
 
+from merge_parallel import logical_lines
+
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
 
 
@@ -28,16 +30,6 @@ def value(text: str) -> float:
         return float(word)
     except ValueError:
         raise ValueError(f"unread capacitor value {text!r}") from None
-
-
-def logical_lines(text: str) -> list[str]:
-    lines: list[str] = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.strip())
-    return lines
 
 
 def net_capacitance(text: str, subckt: str, nets: list[str]) -> dict[str, float]:

@@ -23,7 +23,7 @@ the area and the main curves, is `doc/datasheet.rst`.
  sensor (I || 100 pF, 50 Ohm)
         |
         IN -> fe_preamp -> OUTPRE/REFPRE -> fe_stage1 -> fe_cr -> fe_stage2 -> OUTP/OUTN -> ADC (2 pF each)
-                RT || CT                     R, C x1.2     C-R      R, C x6.2
+                RT || CT                     R, C x1.5     C-R      R, C x5.3
               fe_bias: reference, start-up, power-down, VCM = VDD/2, VCM1 = 0.58 VDD
               fe_tune: replica RC and comparator -> CMP
               fe_inbuf: the macro's own input inverters for PD, RST, CAL_*, CODE[4:0]
@@ -42,7 +42,9 @@ at that corner, over trim codes, detector currents or mismatch samples where the
 follow the limits file, and the rows after flow_hold_slack are our own: the preamplifier's idle level
 and headroom, one trim step of every time constant, the peaking time on ten mismatch samples at slow and
 at fast with the sequencer's trim search acting, the preamplifier and a charge pulse at READY, every
-reset pair under signal, and the spread of the time constants fitted by the model. The open rows are
+reset pair under signal, a second full-scale pulse against the first, a 100 mV supply step, the signal
+path's headroom at a full-scale triangle's peak, stage 1's output margins at slow, and the spread of the
+time constants fitted by the model. The open rows are
 listed with their reasons in `signoff/pending`. The table is written by `python3 tools/results_table.py
 build/signoff/frontend/spec/values.csv` from that run.
 
