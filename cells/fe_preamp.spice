@@ -54,7 +54,7 @@ XMCG OUTPRE CGG IN IN sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=60 mult=60 ad=2.9 as=
 * flicker noise
 XMNS IN NG VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 m=3 mult=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* PMOS source at OUTPRE, about 86 uA at tt, so OUTPRE idles about 0.28 V below VDD
+* PMOS source at OUTPRE, about 86 uA at tt, so OUTPRE idles 0.284 to 0.287 V below VDD
 XMPS OUTPRE PG VDD VDD sky130_fd_pr__pfet_01v8 w=8.4 l=0.5 m=9 mult=9 ad=2.44 as=2.44 pd=17.38 ps=17.38
 
 * RT, 6.5 kOhm drawn. A 250 uA triangle at slow takes OUTPRE down to 0.77 V, where the common-gate

@@ -4,7 +4,7 @@ myshaperfrontend datasheet
 myshaperfrontend is an analog front end for SKY130, a hard macro that sits beside a low-power
 microcontroller in dosimeters and optical particle counters. It takes detector current pulses of up to
 250 uA on IN and gives the on-chip ADC a differential CR-(RC)^2 pulse on OUTP and OUTN, with a peaking
-time of about 40 ns and about 0.59 V differential at full scale (tt). A regulated common-gate
+time of about 40 ns and about 0.61 V differential at full scale (tt). A regulated common-gate
 preamplifier takes the current, two fully differential shaper stages with a C-R between them shape it,
 and a replica RC with a comparator lets the microcontroller's sequencer (fe_seq) trim every time
 constant at each wake-up.
@@ -114,8 +114,8 @@ Once PD falls, fe_seq counts clock cycles (50 MHz, 20 ns each) and drives the ma
      - READY rises
 
 The wake bench of the same sign-off run finds the differential baseline within 2 mV of its final
-value 963, 989 and 953 ns after PD falls at tt, slow and fast, so READY at 1.8 us leaves margin at
-every corner, and a charge pulse just after READY reads within 0.014% of one 1 us later (pulse bench).
+value 973, 992 and 961 ns after PD falls at tt, slow and fast, so READY at 1.8 us leaves margin at
+every corner, and a charge pulse just after READY reads within 0.04% of one 1 us later (pulse bench).
 
 The charge phase lasts one clock period, so the trim code targets R_rep C_rep against that period. A
 slower clock gives a longer charge and a lower code, which sets every time constant short by the same
@@ -132,8 +132,10 @@ estimated wire loads. The model rows compare the Verilog-A model with those tran
 sequencer's rows are logic runs and its OpenROAD flow, which take no analog corner. The corners are tt
 (1.8 V, 27 C), slow (ss with high R and C, 1.62 V, -40 C) and fast (ff with low R and C, 1.98 V, 85 C),
 and each cell is the worst value at that corner. The table is written by ``python3
-tools/results_table.py build/signoff/frontend/spec/values.csv --rst`` from that run. Equivalent noise
-current misses its row at fast, and the reasons are in the design failure notes.
+tools/results_table.py build/signoff/frontend/spec/values.csv --rst`` from that run, at commit 4f6b727.
+The model's agreement misses its row at slow, where the chain compresses by about 3% at full scale and
+the model is linear. Equivalent noise current at fast (97.5 nA) meets its row, and the design failure
+notes give the trade against linearity at slow that set it.
 
 .. list-table::
    :header-rows: 1
@@ -147,63 +149,63 @@ current misses its row at fast, and the reasons are in the design failure notes.
      - Status
    * - full_scale_typical
      - at least 0.54 and at most 0.66 V
-     - 0.5797
+     - 0.612
      - 
      - 
      - schematic, fe_stage1 extracted
      - met
    * - full_scale
      - at least 0.45 and at most 0.75 V
-     - 0.5797
-     - 0.6079
-     - 0.509
+     - 0.612
+     - 0.635
+     - 0.5423
      - schematic, fe_stage1 extracted
      - met
    * - peaking_time
      - at least 34 and at most 46 ns
-     - 39.69
-     - 43.3
-     - 36.77
+     - 39.02
+     - 42.28
+     - 36.31
      - schematic, fe_stage1 extracted
      - met
    * - linearity
      - at most 1 % of full scale
-     - 0.1411
-     - 0.754
-     - 0.1037
+     - 0.1169
+     - 0.8585
+     - 0.1442
      - schematic, fe_stage1 extracted
      - met
    * - eni
      - at most 100 nA rms
-     - 89.9
-     - 73.55
-     - 109.9
+     - 80.08
+     - 65.14
+     - 97.46
      - schematic, fe_stage1 extracted
-     - missed (pending)
+     - met
    * - eni_stretch
      - at most 60 nA rms
-     - 89.9
-     - 73.55
-     - 109.9
+     - 80.08
+     - 65.14
+     - 97.46
      - schematic, fe_stage1 extracted
      - stretch, printed only
    * - wakeup
      - at most 2000 ns
-     - 962.8
-     - 989.1
-     - 953.4
+     - 972.8
+     - 991.8
+     - 960.8
      - schematic, fe_stage1 extracted
      - met
    * - wakeup_stretch
      - at most 1000 ns
-     - 962.8
-     - 989.1
-     - 953.4
+     - 972.8
+     - 991.8
+     - 960.8
      - schematic, fe_stage1 extracted
      - stretch, printed only
    * - supply_current
      - at most 4 mA
-     - 3.867
+     - 3.957
      - 
      - 
      - schematic, fe_stage1 extracted
@@ -212,7 +214,7 @@ current misses its row at fast, and the reasons are in the design failure notes.
      - at most 1 uA
      - 
      - 
-     - 0.2566
+     - 0.02187
      - schematic, fe_stage1 extracted
      - met
    * - offset_yield
@@ -224,44 +226,44 @@ current misses its row at fast, and the reasons are in the design failure notes.
      - met
    * - pm_rgc
      - at least 50 deg
-     - 77.25
-     - 77.88
-     - 79.54
+     - 79.68
+     - 77.3
+     - 82.19
      - schematic, fe_stage1 extracted
      - met
    * - pm_cm1
      - at least 50 deg
-     - 69.14
-     - 81.35
-     - 64.99
+     - 71.36
+     - 85.08
+     - 66.51
      - schematic, fe_stage1 extracted
      - met
    * - pm_cm2
      - at least 50 deg
-     - 78.93
-     - 88.66
-     - 78.34
+     - 85.63
+     - 97.08
+     - 84.91
      - schematic, fe_stage1 extracted
      - met
    * - pm_dm1
      - at least 50 deg
-     - 64.63
-     - 62.15
-     - 67.97
+     - 67.01
+     - 64.48
+     - 70.46
      - schematic, fe_stage1 extracted
      - met
    * - pm_dm2
      - at least 50 deg
-     - 73.82
-     - 71.87
-     - 74.82
+     - 78.16
+     - 75.98
+     - 79.37
      - schematic, fe_stage1 extracted
      - met
    * - reference_start
      - at most 500 ns
-     - 283.8
-     - 319.4
-     - 261.5
+     - 283.7
+     - 318.7
+     - 262.1
      - schematic, fe_stage1 extracted
      - met
    * - reference_ramp_start
@@ -273,11 +275,11 @@ current misses its row at fast, and the reasons are in the design failure notes.
      - met
    * - model_agreement
      - at most 3 %
-     - 0.4298
-     - 2.734
-     - 0.5639
+     - 0.565
+     - 3.536
+     - 1.005
      - model against schematic, fe_stage1 extracted
-     - met
+     - missed (pending)
    * - sequencer_bench
      - at most 0
      - 0
@@ -315,79 +317,107 @@ current misses its row at fast, and the reasons are in the design failure notes.
      - met
    * - outpre_idle
      - at least 0.2 and at most 0.5 V
-     - 0.3072
-     - 0.3039
-     - 0.2998
+     - 0.2869
+     - 0.2838
+     - 0.2841
      - schematic, fe_stage1 extracted
      - met
    * - trim_step_min
      - at least 1.6 %
-     - 2.129
-     - 2.679
-     - 1.616
+     - 2.111
+     - 2.645
+     - 1.608
      - schematic, fe_stage1 extracted
      - met
    * - trim_step_max
      - at most 3 %
      - 2.253
      - 2.898
-     - 1.657
+     - 1.653
      - schematic, fe_stage1 extracted
      - met
    * - peaking_time_samples
      - at least 34 and at most 46 ns
      - 
-     - 42.71 to 44.31 (10 samples)
-     - 36.34 to 37.2 (10 samples)
+     - 42.1 to 43.59 (10 samples)
+     - 35.97 to 36.66 (10 samples)
      - schematic, fe_stage1 extracted
      - met
    * - ready_outpre
      - at most 5 mV
-     - 0.003
-     - 0.225
-     - 0.208
+     - 0.548
+     - 0.059
+     - 1.336
      - schematic, fe_stage1 extracted
      - met
    * - ready_refpre
      - at most 5 mV
-     - 0.092
-     - 0.071
-     - 0.04
+     - 0.46
+     - 0.29
+     - 0.756
      - schematic, fe_stage1 extracted
      - met
    * - ready_pulse
      - at most 1 %
-     - 0.01345
-     - 0.004066
-     - 0.003015
+     - 0.02797
+     - 0.01288
+     - 0.03963
      - schematic, fe_stage1 extracted
      - met
    * - booster_headroom
      - at least 50 mV
-     - 435.1
-     - 62.35
-     - 613
+     - 438.6
+     - 153.6
+     - 605.2
      - schematic, fe_stage1 extracted
      - met
    * - reset_hold
      - at most 30 mV
-     - 1.33
-     - 11.87
-     - 0.7879
+     - 1.249
+     - 9.483
+     - 0.7632
      - schematic, fe_stage1 extracted
      - met
    * - ready_baseline
      - at most 2 mV
-     - 0.08282
-     - 0.05644
-     - 0.02755
+     - 0.03308
+     - 0.003217
+     - 0.1177
+     - schematic, fe_stage1 extracted
+     - met
+   * - history
+     - at most 0.5 %
+     - 0.0003339
+     - 0.00112
+     - 0.0003965
+     - schematic, fe_stage1 extracted
+     - met
+   * - supply_step
+     - at most 2 mV
+     - 1.269
+     - 1.854
+     - 1.541
+     - schematic, fe_stage1 extracted
+     - met
+   * - signal_path_headroom
+     - at least 50 mV
+     - 151.5
+     - 141.5
+     - 82.26
+     - schematic, fe_stage1 extracted
+     - met
+   * - stage1_swing_margin
+     - at least 50 mV
+     - 
+     - 74.17
+     - 
      - schematic, fe_stage1 extracted
      - met
    * - shaper_tau_spread
      - at most 15 %
-     - 8.108
-     - 11.21
-     - 8.084
+     - 7.366
+     - 10.06
+     - 7.606
      - model against schematic, fe_stage1 extracted
      - met
 
@@ -396,9 +426,13 @@ Untrimmed offset
 
 The untrimmed differential offset at the output was simulated on 40 fixed-seed mismatch samples at
 slow, 1.62 V and -40 C, the specification's case (offset bench in the same run). It reads a mean of
-1.2 mV and a standard deviation of 5.1 mV, from -7.7 to +10.7 mV, so all 40 samples lie within 30 mV.
-Note that stage 1's extracted devices draw their mismatch by their whole area, while a schematic device
-written with m draws it as one finger, which overstates the other blocks' share.
+-0.2 mV and a standard deviation of 1.5 mV, from -4.7 to +2.8 mV, so all 40 samples lie within 30 mV.
+Every device that stands for several fingers now carries mult equal to its m, so the schematic blocks
+draw their mismatch by their whole area, as stage 1's extracted devices do. Before that change a
+schematic device drew the mismatch of one finger, and the same bench read a standard deviation of
+5.1 mV (-7.7 to +10.7 mV). The peaking time on ten mismatch samples with the sequencer acting moved
+from 42.7 to 44.3 ns to 42.1 to 43.6 ns at slow and from 36.3 to 37.2 ns to 36.0 to 36.7 ns at fast,
+with the design changes of the same landing.
 
 Supply current
 --------------
@@ -412,17 +446,18 @@ Supply current
      - slow
      - fast
    * - Active, 1.8 V at tt, 1.62 V at slow, 1.98 V at fast
-     - 3.87 mA
-     - 2.43 mA
-     - 5.99 mA
+     - 3.96 mA
+     - 2.47 mA
+     - 6.16 mA
    * - Power-down
      -
      -
-     - 0.26 uA
+     - 0.022 uA
 
 The active current follows the reference current, which goes as T/R. The tt and power-down figures
 come from the sign-off run above, and the slow and fast active figures from ``signoff sim
-signoff/frontend.toml supply --corner slow`` and ``--corner fast``, with stage 1 extracted.
+signoff/frontend.toml supply --corner slow`` and ``--corner fast`` at the same commit, with stage 1
+extracted.
 
 Steady input current
 --------------------

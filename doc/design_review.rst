@@ -225,7 +225,7 @@ as schematic.
      - Stage 1 at a gain of 1.5 (R_f1 4.4 kOhm, C_f1 scaled), stage 2 at 5.32 with R_d 2.0 kOhm and
        R_f2 10.64 kOhm, and stage 2's output capacitor at 6.7 pF. Halving R_d to 1.25 kOhm was built and
        read 93.6 nA, but 1.70% of linearity at slow, because C_c's current on a full-scale edge comes
-       from stage 1's output branches. The chain reads 97.4 nA at fast.
+       from stage 1's output branches. The chain reads 97.5 nA at fast.
      - row eni; the noise bench's ENI by block
    * - S2
      - CT's off plates, switched to VSS, were pulled below VSS by OUTPRE's fall and their NMOS conducted in

@@ -11,14 +11,13 @@ the RGC loop. Each shaper stage is built from its networks in units of its input
 that integrates its summing node. That keeps the OTA's loop in the response, which matters for stage 2,
 whose closed loop is only about four times faster than its RC.
 
-The model also carries the one large-signal path of the preamplifier. CT's bits that the code leaves off
-keep their plates on OUTPRE, and their bottom plates float on the off switches. When OUTPRE falls by more
-than about 0.45 V the bottom plates go that far below VSS, the switches conduct from VSS, and the off
-plates start to take charge. That current feeds the common-gate device in place of RT and CT, so OUTPRE
-falls less, and the plates return above VSS and leak back over microseconds. The model holds the off
-plates as ``c_plate`` in series with a diode-like clamp, ``i_plate (exp(-v / v_plate) - 1)``, driven by
-OUTPRE. OUTPRE is the model's OUTPRE - REFPRE plus REFPRE, which follows it through stage 1's summing
-nodes as one pole (``ref_gain``, ``tau_ref``). The clamp has no effect in small signal.
+The model also holds a clamp for the off plates of CT, from the time when CT's bits were switched to VSS
+and their bottom plates went below VSS on a full-scale pulse (``c_plate`` in series with
+``i_plate (exp(-v / v_plate) - 1)``). CT is now switched at VDD, where no off plate passes a rail, so
+the model bench sets ``c_plate`` to zero and the model is linear. The chain's own compression at full
+scale when cold (about 3% at slow, from the shaper's slew) is not in the model, and the agreement row
+misses at slow for that reason. REFPRE follows OUTPRE - REFPRE through stage 1's summing nodes as one
+pole (``ref_gain``, ``tau_ref``).
 
 Parameters
 ----------
@@ -35,9 +34,8 @@ Parameter                  Block run and fit
 ``rt``, ``tau_p``,         AC, OUTPRE - REFPRE over the current into IN
 ``tau_pre_amp``
 ``ref_gain``, ``tau_ref``  AC, REFPRE over OUTPRE - REFPRE, as one pole
-``c_plate``, ``i_plate``,  transient of CT alone at the found code, pulled 0.8 V down in 50 ns, held 150 ns
-``v_plate``                and brought back in 400 ns; the off plates' capacitance from the port current, and
-                           the clamp's current against the largest off plate's voltage where it conducts
+``c_plate``, ``i_plate``,  fixed at no clamp (zero plate capacitance), because CT is switched at VDD; the
+``v_plate``                bench stops if the preamplifier's CT is another array
 ``gain1``, ``tau_1``,      AC, stage 1's differential output over OUTPRE - REFPRE
 ``tau_unity1``
 ``tau_cr``                 AC, the drop across R_d over that across C_c
@@ -57,7 +55,9 @@ Results
 -------
 
 Commit 0aa6b49, ``signoff sim signoff/frontend.toml model --corner CORNER --samples 0``, transistor
-side on the schematic with stage 1's extraction. Each run took 42 to 46 s.
+side on the schematic with stage 1's extraction. Each run took 42 to 46 s. These figures predate the
+gain's move into stage 1 and CT's switch to VDD. On the design of commit 4f6b727, with the clamp at
+zero, the whole sign-off run reads ``peak_err_pct`` 0.57, 3.54 and 1.01 at tt, slow and fast.
 
 ======================== ========= ========= =========
 Figure                    tt        slow      fast

@@ -3,7 +3,7 @@
 myshaperfrontend is an analog front end for SKY130, built as a hard macro beside a low-power
 microcontroller in dosimeters and optical particle counters. It takes detector current pulses of up to
 250 uA and gives the on-chip ADC a differential CR-(RC)^2 pulse with a 40 ns peaking time. It runs from
-1.62 to 1.98 V at -40 to 85 C and draws about 3.9 mA at 1.8 V.
+1.62 to 1.98 V at -40 to 85 C and draws 3.96 mA at 1.8 V.
 
 A regulated common-gate preamplifier (the CMOS form of the super common base) takes the current. Two fully
 differential shaper stages, each a folded-cascode OTA with continuous-time common-mode feedback and one RC
@@ -32,8 +32,8 @@ the area and the main curves, is `doc/datasheet.rst`.
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/frontend.toml` in a clean clone, as CI runs
-it. Stage 1 is simulated from its extracted layout (Magic's extraction with wiring capacitance, parallel
+The figures below come from one run of `signoff run signoff/frontend.toml` at commit 4f6b727 in a clean
+clone, as CI runs it. Stage 1 is simulated from its extracted layout (Magic's extraction with wiring capacitance, parallel
 fingers merged), and every other block from its schematic with estimated wire loads, with the sequencer
 RTL acting through d_cosim. The model rows compare the Verilog-A model with those transistors, and the
 sequencer's rows are logic runs and its OpenROAD flow. The corners are tt (1.8 V, 27 C), slow (ss with
@@ -50,50 +50,59 @@ build/signoff/frontend/spec/values.csv` from that run.
 
 | Row | Limit | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|
-| full_scale_typical | at least 0.54 and at most 0.66 V | 0.5797 |  |  | schematic, fe_stage1 extracted | met |
-| full_scale | at least 0.45 and at most 0.75 V | 0.5797 | 0.6079 | 0.509 | schematic, fe_stage1 extracted | met |
-| peaking_time | at least 34 and at most 46 ns | 39.69 | 43.3 | 36.77 | schematic, fe_stage1 extracted | met |
-| linearity | at most 1 % of full scale | 0.1411 | 0.754 | 0.1037 | schematic, fe_stage1 extracted | met |
-| eni | at most 100 nA rms | 89.9 | 73.55 | 109.9 | schematic, fe_stage1 extracted | missed (pending) |
-| eni_stretch | at most 60 nA rms | 89.9 | 73.55 | 109.9 | schematic, fe_stage1 extracted | stretch, printed only |
-| wakeup | at most 2000 ns | 962.8 | 989.1 | 953.4 | schematic, fe_stage1 extracted | met |
-| wakeup_stretch | at most 1000 ns | 962.8 | 989.1 | 953.4 | schematic, fe_stage1 extracted | stretch, printed only |
-| supply_current | at most 4 mA | 3.867 |  |  | schematic, fe_stage1 extracted | met |
-| powerdown_current | at most 1 uA |  |  | 0.2566 | schematic, fe_stage1 extracted | met |
+| full_scale_typical | at least 0.54 and at most 0.66 V | 0.612 |  |  | schematic, fe_stage1 extracted | met |
+| full_scale | at least 0.45 and at most 0.75 V | 0.612 | 0.635 | 0.5423 | schematic, fe_stage1 extracted | met |
+| peaking_time | at least 34 and at most 46 ns | 39.02 | 42.28 | 36.31 | schematic, fe_stage1 extracted | met |
+| linearity | at most 1 % of full scale | 0.1169 | 0.8585 | 0.1442 | schematic, fe_stage1 extracted | met |
+| eni | at most 100 nA rms | 80.08 | 65.14 | 97.46 | schematic, fe_stage1 extracted | met |
+| eni_stretch | at most 60 nA rms | 80.08 | 65.14 | 97.46 | schematic, fe_stage1 extracted | stretch, printed only |
+| wakeup | at most 2000 ns | 972.8 | 991.8 | 960.8 | schematic, fe_stage1 extracted | met |
+| wakeup_stretch | at most 1000 ns | 972.8 | 991.8 | 960.8 | schematic, fe_stage1 extracted | stretch, printed only |
+| supply_current | at most 4 mA | 3.957 |  |  | schematic, fe_stage1 extracted | met |
+| powerdown_current | at most 1 uA |  |  | 0.02187 | schematic, fe_stage1 extracted | met |
 | offset_yield | at least 0.95 |  | 1 (mean of 40 samples) |  | schematic, fe_stage1 extracted | met |
-| pm_rgc | at least 50 deg | 77.25 | 77.88 | 79.54 | schematic, fe_stage1 extracted | met |
-| pm_cm1 | at least 50 deg | 69.14 | 81.35 | 64.99 | schematic, fe_stage1 extracted | met |
-| pm_cm2 | at least 50 deg | 78.93 | 88.66 | 78.34 | schematic, fe_stage1 extracted | met |
-| pm_dm1 | at least 50 deg | 64.63 | 62.15 | 67.97 | schematic, fe_stage1 extracted | met |
-| pm_dm2 | at least 50 deg | 73.82 | 71.87 | 74.82 | schematic, fe_stage1 extracted | met |
-| reference_start | at most 500 ns | 283.8 | 319.4 | 261.5 | schematic, fe_stage1 extracted | met |
+| pm_rgc | at least 50 deg | 79.68 | 77.3 | 82.19 | schematic, fe_stage1 extracted | met |
+| pm_cm1 | at least 50 deg | 71.36 | 85.08 | 66.51 | schematic, fe_stage1 extracted | met |
+| pm_cm2 | at least 50 deg | 85.63 | 97.08 | 84.91 | schematic, fe_stage1 extracted | met |
+| pm_dm1 | at least 50 deg | 67.01 | 64.48 | 70.46 | schematic, fe_stage1 extracted | met |
+| pm_dm2 | at least 50 deg | 78.16 | 75.98 | 79.37 | schematic, fe_stage1 extracted | met |
+| reference_start | at most 500 ns | 283.7 | 318.7 | 262.1 | schematic, fe_stage1 extracted | met |
 | reference_ramp_start | at least 1 | 1 | 1 | 1 | schematic, fe_stage1 extracted | met |
-| model_agreement | at most 3 % | 0.4298 | 2.734 | 0.5639 | model against schematic, fe_stage1 extracted | met |
+| model_agreement | at most 3 % | 0.565 | 3.536 | 1.005 | model against schematic, fe_stage1 extracted | missed (pending) |
 | sequencer_bench | at most 0 | 0 |  |  | schematic, fe_stage1 extracted | met |
 | sequencer_reset | at most 0 | 0 |  |  | configured | met |
 | flow_violations | at most 0 | 0 |  |  | configured | met |
 | flow_setup_slack | at least 0 ns | 7.47 |  |  | configured | met |
 | flow_hold_slack | at least 0 ns | 0.158 |  |  | configured | met |
-| outpre_idle | at least 0.2 and at most 0.5 V | 0.3072 | 0.3039 | 0.2998 | schematic, fe_stage1 extracted | met |
-| trim_step_min | at least 1.6 % | 2.129 | 2.679 | 1.616 | schematic, fe_stage1 extracted | met |
-| trim_step_max | at most 3 % | 2.253 | 2.898 | 1.657 | schematic, fe_stage1 extracted | met |
-| peaking_time_samples | at least 34 and at most 46 ns |  | 42.71 to 44.31 (10 samples) | 36.34 to 37.2 (10 samples) | schematic, fe_stage1 extracted | met |
-| ready_outpre | at most 5 mV | 0.003 | 0.225 | 0.208 | schematic, fe_stage1 extracted | met |
-| ready_refpre | at most 5 mV | 0.092 | 0.071 | 0.04 | schematic, fe_stage1 extracted | met |
-| ready_pulse | at most 1 % | 0.01345 | 0.004066 | 0.003015 | schematic, fe_stage1 extracted | met |
-| booster_headroom | at least 50 mV | 435.1 | 62.35 | 613 | schematic, fe_stage1 extracted | met |
-| reset_hold | at most 30 mV | 1.33 | 11.87 | 0.7879 | schematic, fe_stage1 extracted | met |
-| ready_baseline | at most 2 mV | 0.08282 | 0.05644 | 0.02755 | schematic, fe_stage1 extracted | met |
-| shaper_tau_spread | at most 15 % | 8.108 | 11.21 | 8.084 | model against schematic, fe_stage1 extracted | met |
+| outpre_idle | at least 0.2 and at most 0.5 V | 0.2869 | 0.2838 | 0.2841 | schematic, fe_stage1 extracted | met |
+| trim_step_min | at least 1.6 % | 2.111 | 2.645 | 1.608 | schematic, fe_stage1 extracted | met |
+| trim_step_max | at most 3 % | 2.253 | 2.898 | 1.653 | schematic, fe_stage1 extracted | met |
+| peaking_time_samples | at least 34 and at most 46 ns |  | 42.1 to 43.59 (10 samples) | 35.97 to 36.66 (10 samples) | schematic, fe_stage1 extracted | met |
+| ready_outpre | at most 5 mV | 0.548 | 0.059 | 1.336 | schematic, fe_stage1 extracted | met |
+| ready_refpre | at most 5 mV | 0.46 | 0.29 | 0.756 | schematic, fe_stage1 extracted | met |
+| ready_pulse | at most 1 % | 0.02797 | 0.01288 | 0.03963 | schematic, fe_stage1 extracted | met |
+| booster_headroom | at least 50 mV | 438.6 | 153.6 | 605.2 | schematic, fe_stage1 extracted | met |
+| reset_hold | at most 30 mV | 1.249 | 9.483 | 0.7632 | schematic, fe_stage1 extracted | met |
+| ready_baseline | at most 2 mV | 0.03308 | 0.003217 | 0.1177 | schematic, fe_stage1 extracted | met |
+| history | at most 0.5 % | 0.0003339 | 0.00112 | 0.0003965 | schematic, fe_stage1 extracted | met |
+| supply_step | at most 2 mV | 1.269 | 1.854 | 1.541 | schematic, fe_stage1 extracted | met |
+| signal_path_headroom | at least 50 mV | 151.5 | 141.5 | 82.26 | schematic, fe_stage1 extracted | met |
+| stage1_swing_margin | at least 50 mV |  | 74.17 |  | schematic, fe_stage1 extracted | met |
+| shaper_tau_spread | at most 15 % | 7.366 | 10.06 | 7.606 | model against schematic, fe_stage1 extracted | met |
 
-The supply row is set at tt. The supply bench reads 2.43 mA at slow and 5.99 mA at fast (`signoff sim
-signoff/frontend.toml supply --corner slow` and `--corner fast`, stage 1 extracted), because the
-reference current goes as T/R.
+The supply row is set at tt. The supply bench reads 2.47 mA at slow and 6.16 mA at fast (`signoff sim
+signoff/frontend.toml supply --corner slow` and `--corner fast` at the same commit, stage 1 extracted),
+because the reference current goes as T/R. Equivalent noise current reads 97.5 nA at fast, inside its
+100 nA row but above the 95 nA that the design aimed at. The model's agreement misses its row at slow
+(3.54%), because the chain compresses at full scale when cold and the model is linear, so it stays on
+the pending list.
 
 `signoff/stage1.toml` holds the drawn stage 1 to its own row, the smallest phase margin of its
 differential and common-mode loops on the block alone, and to zero DRC errors and an LVS match. Its
-whole run in the same clean clone ends SIGNOFF PASS, with 64.3, 63.5 and 67.4 deg at tt, slow and fast
-(stage1_loops bench, extracted). The crossings of the specification's ranges, run outside CI on the
+whole run in the same clean clone ends SIGNOFF PASS, with 66.5, 65.9 and 67.2 deg at tt, slow and fast
+(stage1_loops bench, extracted). Two rows of our own hold the drawn block too: the rated current of its
+supply pins over its own supply current at fast (2.15, at least 2) and the extracted capacitances of SN
+and SP (2.06% apart, at most 5%). The crossings of the specification's ranges, run outside CI on the
 schematic before stage 1 was drawn, are recorded in `doc/crossings.rst`.
 
 ## Layout
