@@ -195,13 +195,10 @@ foreach codev 0 31 $&calibrated
       let fc_mhz = f_cross/1e6
       echo "loop $loop at code $codev and $drive = $idv A: crossover $&fc_mhz MHz, margin $&pm deg"
       echo "$figname = $&pm"
-      strcmp isrgc $loop rgc
-      if $isrgc = 0
-        * a collapsed device can show a wide margin on a loop with no gain, so the gain goes beside it
-        let gain_db = mag[0]
-        echo "loop rgc at code $codev and $idv: gain $&gain_db dB at 1 kHz"
-        echo "rgc_dc_gain_db = $&gain_db"
-      end
+      * a collapsed device can show a wide margin on a loop with no gain, so the gain goes beside it
+      let gain_db = mag[0]
+      echo "loop $loop at code $codev and $drive = $idv A: gain $&gain_db dB at 1 kHz"
+      echo "{$loop}_dc_gain_db = $&gain_db"
       destroy $vplot
       destroy $curplot
     end

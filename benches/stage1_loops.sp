@@ -107,7 +107,9 @@ foreach codev 0 16 31
       let pm = 0
     end
     let fc_mhz = f_cross/1e6
-    echo "loop $loop at code $codev: crossover $&fc_mhz MHz, margin $&pm deg"
+    let gain_db = mag[0]
+    echo "loop $loop at code $codev: crossover $&fc_mhz MHz, margin $&pm deg, gain $&gain_db dB at 1 kHz"
+    echo "{$loop}_dc_gain_db = $&gain_db"
     if pm lt const.pm_min
       let const.pm_min = pm
     end

@@ -245,8 +245,8 @@ as schematic.
      - pm_rgc at slow was measured with OUTPRE collapsed by a steady 250 uA, on a loop with 0.18 dB of gain.
      - a margin that meant nothing
      - The RGC loop is broken at slow with current added into OUTPRE, so that the common-gate device
-       carries its quiescent current plus 250 uA at the triangle peak's OUTPRE level. The bench prints the
-       loop's gain at 1 kHz beside its margin (36 dB at slow).
+       carries its quiescent current plus 250 uA at the triangle peak's OUTPRE level. The loop benches
+       print every loop's gain at 1 kHz beside its margin (the RGC loop's 36 dB at slow).
      - row pm_rgc, loops bench
    * - S5
      - Comments gave OUTPRE's idle level, the booster current at slow and the supply current as planned.
