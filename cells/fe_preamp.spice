@@ -40,7 +40,7 @@ XMRIN RSTEB RSTE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2
 
 * booster
 * L = 0.5 for flicker noise and gain; wide, so its VGS and with it IN stay near 0.57 V at slow.
-* 0.75 mA at tt (0.45 mA at slow), because its channel noise referred to IN and that of its load
+* 0.73 mA at tt (0.45 mA at slow), because its channel noise referred to IN and that of its load
 * lead the preamplifier's share of the ENI at fast (33.5 and 18.5 nA rms at 0.5 mA).
 XMB BO IN VSS BB sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=288 mult=288 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 75 times the bias diode; L stays 0.5, so the gate line can slew in reset
@@ -57,8 +57,8 @@ XMNS IN NG VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 m=3 mult=3 ad=1.74 as=1.74 pd
 * PMOS source at OUTPRE, about 86 uA at tt, so OUTPRE idles 0.284 to 0.287 V below VDD
 XMPS OUTPRE PG VDD VDD sky130_fd_pr__pfet_01v8 w=8.4 l=0.5 m=9 mult=9 ad=2.44 as=2.44 pd=17.38 ps=17.38
 
-* RT, 6.5 kOhm drawn. A 250 uA triangle at slow takes OUTPRE down to 0.77 V, where the common-gate
-* device keeps 0.16 V above its VDSAT. A steady current keeps it 50 mV clear only up to 227 uA.
+* RT, 6.5 kOhm drawn. A 250 uA triangle at slow takes OUTPRE down to 0.75 V, where the common-gate
+* device keeps 0.14 V above its VDSAT. A steady current keeps it 50 mV clear only up to 221 uA.
 XRT VDD OUTPRE VSS sky130_fd_pr__res_high_po w=1.41 l=27.4
 
 * CT, 10.8 pF at code 15.5 (1.05 cnom), every plate to VDD

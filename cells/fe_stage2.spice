@@ -47,8 +47,8 @@ XMINP FOLDN SPG TAILP VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 m=15 mult=15 ad=5.
 XMINN FOLDP SNG TAILN VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 m=15 mult=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * one tail per side, 38 x unit, with R_deg 152 Ohm between the sources, so the pair stays linear
 * further while a full-scale edge steers most of a side's current. R_deg carries no DC, so it costs no
-* headroom. On the steepest edge of a full-scale triangle at slow one side of the pair falls to 46 uA.
-* 300 Ohm instead of 152 raised the ENI at fast by 2 nA and took the linearity at slow only to 1.22%.
+* headroom. On the steepest edge of a full-scale triangle at slow one side of the pair falls to 48 uA.
+* With R_d at 1.25k, 300 Ohm instead of 152 raised the ENI at fast by 2 nA for little linearity.
 XMTAILP TAILP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=19 mult=19 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMTAILN TAILN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=19 mult=19 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XRDEG TAILP TAILN VSS sky130_fd_pr__res_high_po w=5.73 l=1.4
@@ -65,7 +65,7 @@ XMPCN OUTN VBP FOLDN VDD sky130_fd_pr__pfet_01v8 w=95 l=0.15 ad=27.55 as=27.55 p
 * NMOS cascodes and sinks, 29 x unit. The branch current is the most the falling output can sink,
 * and a full-scale edge at slow draws on it for XCD (12 pF per side for the differential signal), the
 * ADC load, C_f2 and R_f2. At slow the branch idles at 176 uA, and on that edge the falling side's
-* PMOS cascode bottoms at 14 uA.
+* PMOS cascode bottoms at 17 uA.
 * 285 Ohm under each sink (gm R near 2.4) cuts the sinks' noise current, the largest of the OTA's own.
 XMNCP OUTP VBN SINKP VSS sky130_fd_pr__nfet_01v8 w=47.5 l=0.15 ad=13.775 as=13.775 pd=95.58 ps=95.58
 XMNCN OUTN VBN SINKN VSS sky130_fd_pr__nfet_01v8 w=47.5 l=0.15 ad=13.775 as=13.775 pd=95.58 ps=95.58

@@ -403,7 +403,8 @@ Signal-path headroom read on the model's VDSAT
   fingers to three, OUTPRE idles 0.38 V below VDD and the common-gate device keeps 37.6 mV at the peak
   (same command and commit, with XMPS at m=3). The largest steady input current that keeps every
   signal-path device 50 mV out of triode at slow is 227 uA (same run). A steady 250 uA still drives
-  the common-gate device into triode there, and 227 uA is the steady limit for the datasheet.
+  the common-gate device into triode there. On the merged design the limit is 221 uA (headroom bench at
+  slow, commit e34a583), the figure in the datasheet.
 
 Gain moved into stage 1, ENI at fast
   With stage 1 at a gain of 1.5 and stage 2 still at 6.2, the noise bench read 97.9 nA at fast and
