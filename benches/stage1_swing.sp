@@ -175,7 +175,8 @@ reset
 op
 let ron = 1/@m.xdut.xs2.xcfp.xbit1.xmn.msky130_fd_pr__nfet_01v8[gds]
 let cf2_bit1_ron_kohm = ron/1000
-let cf2_bit1_ron_c_ns = ron*2*0.7*1.87e-12/31*1e9
+* 1.169 pF is C_f2's cnom in fe_stage2
+let cf2_bit1_ron_c_ns = ron*2*0.7*1.169e-12/31*1e9
 echo "cf2_bit1_ron_kohm = $&cf2_bit1_ron_kohm"
 echo "cf2_bit1_ron_c_ns = $&cf2_bit1_ron_c_ns"
 

@@ -23,8 +23,8 @@ XBIT4 A B C4 fe_capdac_vg unit={0.7*cnom/31} count=16
 * 25 um per pF aims at an R_on C near 0.4 ns there. No switch is narrower than 1 um, because narrower
 * ones have a higher threshold, and C_f2's one-unit bit then lagged its law by a tenth of a step.
 * Small switches come out slower than aimed. C_f2's bit 1 (1.32 um for two 26 fF units at cnom 1.169 pF)
-* reads 15.5 kOhm at ss, 1.62 V and -40 C, in weak inversion, and the stage1_swing bench gives it an
-* R_on C of 1.3 ns there. The trim rows still read 2.6 to 2.9% a step at slow.
+* reads 15.5 kOhm at ss, 1.62 V and -40 C, in weak inversion, an R_on C of 0.82 ns there
+* (stage1_swing bench). The trim rows still read 2.6 to 2.9% a step at slow.
 .subckt fe_capdac_vg A B EN unit=100f count=1
 XC A X sky130_fd_pr__cap_mim_m3_1 w={sqrt(unit*1e15/2)} l={sqrt(unit*1e15/2)} m={count} mult={count}
 XMN X EN B B sky130_fd_pr__nfet_01v8 w={max(1, 25*count*unit*1e12)} l=0.15
