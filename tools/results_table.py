@@ -52,12 +52,17 @@ def table_rows(values_path: str) -> list[list[str]]:
     root = Path(__file__).resolve().parents[1]
     values = collections.defaultdict(lambda: collections.defaultdict(list))
     netlists = collections.defaultdict(set)
+    moved = collections.defaultdict(dict)
     with open(values_path, newline="") as handle:
         for record in csv.DictReader(handle):
-            # "tt", "slow, mean of 40 samples" or "fast sample 3"
-            corner = re.split(r"[ ,]", record["where"].strip())[0]
+            # "tt", "slow, mean of 40 samples", "fast sample 3" or "slow temp=85"
+            words = re.split(r"[ ,]+", record["where"].strip())
+            corner = words[0]
             values[record["row"]][corner].append(float(record["value"]))
             netlists[record["row"]].add(record["netlist"])
+            conditions = [word for word in words[1:] if "=" in word]
+            if conditions:
+                moved[record["row"]][corner] = " ".join(conditions)
     pending = (root / "signoff/pending").read_text()
     drawn = drawn_cells(root)
 
@@ -71,6 +76,9 @@ def table_rows(values_path: str) -> list[list[str]]:
             bounds.append(f"at most {row['max']:g}")
         limit = " and ".join(bounds) + (f" {row['unit']}" if row.get("unit") else "")
         cells = [worst(row, values[name][corner]) if values[name][corner] else "" for corner in CORNERS]
+        # a corner moved by the row's own conditions says so in its cell
+        cells = [f"{cell} ({moved[name][corner]})" if cell and corner in moved[name] else cell
+                 for cell, corner in zip(cells, CORNERS)]
         if row.get("stretch"):
             status = "stretch, printed only"
         elif not any(values[name].values()):
