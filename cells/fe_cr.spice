@@ -16,11 +16,15 @@ XCCP XP OUTP C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac cnom=6.25p
 XCCN XN OUTN C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS fe_capdac cnom=6.25p
 
 * reset: the coupling nodes meet at stage 1's output common mode (VCM1), inside the band where
-* switches on the substrate are off at ss and -40 C, so both halves sit in wells tied to VCM1
-XMRN XP RSTE XN VCM1 sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMRP XP RSTEB XN VCM1 sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* switches on the substrate are off at ss and -40 C, so both halves sit in wells at that level
+* The wells reach VCM1 through about 80k, because a coupling node driven a diode drop below VCM1
+* forward-biases the NMOS drain into its p-well, and the divider must not carry that current.
+XRWC VCM1 WELLC VSS sky130_fd_pr__res_high_po w=0.35 l=82
+XMRN XP RSTE XN WELLC sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMRP XP RSTEB XN WELLC sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * estimated wire loads until the block is drawn
 Cw_XP XP VSS 10f
 Cw_XN XN VSS 10f
+Cw_WELLC WELLC VSS 5f
 .ends fe_cr

@@ -298,3 +298,24 @@ as schematic.
      - The signal path is judged at the triangle's peak, and no DC loop is added. The steady limit is
        stated in the datasheet.
      - row signal_path_headroom
+
+Faults found in use
+-------------------
+
+Cases found after the second landing, each with its runs in the design failure notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Two 250 uA triangles 50 ns apart latched stage 1 low (ss, 1.62 V, 85 C) through the output tub's
+       junction into VCM1.
+     - chain 22% short until power-down
+     - Tub wells reach VCM1 through about 80 kOhm.
+     - rows pileup_vcm1, pileup_cm1

@@ -551,3 +551,27 @@ Benches that kept every node
   peaking time to 0.003 ns and the same peak to 0.01%, and the linearity bench at tt took 115 s
   instead of about 15 minutes with the same full scale to 0.004% and INL to 0.003 points (runs on the
   schematic at commit 61a804e, each deck run once as it was and once changed).
+
+Stage 1 latched low after a pile-up above full scale
+  Two 250 uA triangles 50 ns apart after READY, about 470 uA at their sum's peak, drove one of stage
+  1's outputs to 60 mV at ss with high R and C, 1.62 V and 85 C. The output reset switch's NMOS sat in
+  a p-well tied straight to VCM1, so its drain junction conducted and pulled VCM1's divider down to
+  0.61 V. The CMFB compares the outputs' common mode with VCM1, and with its reference that low it
+  held both outputs near 0.1 V, which kept the junction on. 1.9 us after the pair the pileup bench
+  read VCM1 34.6% below its level before the pair and the outputs' common mode 510 mV from VCM1, and a
+  250 uA triangle peaked 22.4% short (`signoff sim signoff/frontend.toml pileup --corner slow --at
+  temp=85`, commit 2df0307, stage 1 extracted). The same bench passed at tt, slow and fast, where
+  VCM1 also sagged (62 mV at tt) but the CMFB kept working.
+
+  Stage 1's schematic drew single wide devices where the layout has fingers, and it recovered (lowest
+  output 0.29 V). Written with the drawn fingers (w, m and mult as extracted) it latched as the layout
+  does (59 mV, VCM1 34.6% low; the same run with `--schematic`), because the kit's narrow fingers carry
+  other currents than one wide device. The schematic now matches the layout.
+
+  The output tub now reaches VCM1 through 84 kOhm (four 0.35 um strips), and the coupling nodes' reset
+  wells in fe_cr through about 80 kOhm. Either resistor alone cleared the fault on the extraction of
+  commit 2df0307. With both, the bench reads 0.0001% and 34.2 mV at slow and 85 C, VCM1 sags by 32 mV
+  during the pair and the lowest output stays at 0.31 V (`signoff sim signoff/frontend.toml pileup`,
+  every corner, stage 1 extracted again). A probe deck outside the project held stage 1's outputs
+  near -0.2 V for 0.5 us at that corner with no input: commit 2df0307 stayed at 0.10 V with VCM1 at
+  0.61 V, and the mended stage returned to 0.906 V with VCM1 at 0.940 V.

@@ -934,11 +934,33 @@ proc s1::part_res {} {
     foreach y [dict get $tubsum high] { s1::hw metal2 $xend [expr {$xsn + 0.15}] $y 0.5 }
     foreach y [dict get $tubsum low] { s1::hw metal2 $xend [expr {$xsp + 0.15}] $y 0.5 }
 
-    # VCM1 from the output tub's taps
+    # VCM1 to the output tub through four strips in series
+    # An output driven a diode drop below VCM1 forward-biases the tub's p-well, and the divider must
+    # not carry that current.
+    set well [s1::res_chain res_rw sky130_fd_pr__res_high_po_0p35 34.5 $yarray 20.49 0.83 4]
+    set bottom [dict get $well bottom]
+    set top [dict get $well top]
+    s1::res_join [lindex $top 0] [lindex $top 1]
+    s1::res_join [lindex $bottom 1] [lindex $bottom 2]
+    s1::res_join [lindex $top 2] [lindex $top 3]
     set yvcm [dict get $tubout ytapbottom]
-    s1::hw metal1 0.35 [dict get $tubout xtie] $yvcm 0.34
-    s1::stack 1 3 0.35 $yvcm
+    set ytrackv [expr {$ymid - 0.5}]
+    set ytrackw [expr {$ymid - 1.5}]
     s1::pin VCM1 metal3 0 [expr {$yvcm - 0.5}] 1.0 [expr {$yvcm + 0.5}]
+    s1::vw metal3 0.5 [expr {$yvcm - 0.5}] [expr {$ytrackv + 0.2}] 0.4
+    set xv [s1::cx [lindex $bottom 0]]
+    s1::hw metal3 0.3 [expr {$xv + 0.2}] $ytrackv 0.4
+    set xw [s1::cx [lindex $bottom 3]]
+    set xtie [dict get $tubout xtie]
+    set ytie [dict get $tubout ytaptop]
+    s1::stack 1 3 $xtie $ytie
+    s1::vw metal3 $xtie $ytie [expr {$ytrackw + 0.2}] 0.4
+    s1::hw metal3 [expr {$xtie - 0.2}] [expr {$xw + 0.2}] $ytrackw 0.4
+    foreach x [list $xv $xw] y [list $ytrackv $ytrackw] h [list [lindex $bottom 0] [lindex $bottom 3]] {
+        set yh [s1::res_track $h M]
+        s1::vw metal3 $x [expr {$y - 0.2}] $yh 0.4
+        s1::stack 1 3 $x $yh
+    }
 
     # reset gates down to the bottom band
     set drops [list [dict get $tubout gaten] $yreset [dict get $tubsum gaten] $yreset \
@@ -1011,6 +1033,28 @@ proc s1::part_res {} {
 # heads (contacts) along the bottom and the top, each sorted from left to right, and the box.
 proc s1::res_row {inst gen x y l pitch} {
     set d [s1::dev $inst $gen [expr {$x + 2.5 * $pitch}] 0 l $l nx 6 guard 0]
+    lassign [dict get $d box] x1 y1 x2 y2
+    set dy [expr {$y - $y1}]
+    select cell $inst
+    move n [s1::iu $dy]
+    select clear
+    set bottom {}
+    set top {}
+    foreach r [dict get $d all] {
+        lassign $r a b c e
+        set r [list $a [expr {$b + $dy}] $c [expr {$e + $dy}]]
+        if {$b < ($y1 + $y2) / 2.0} { lappend bottom $r } else { lappend top $r }
+    }
+    set byx {{a b} {expr {[lindex $a 0] < [lindex $b 0] ? -1 : 1}}}
+    return [dict create bottom [lsort -command [list apply $byx] $bottom] \
+        top [lsort -command [list apply $byx] $top] \
+        box [list $x1 [expr {$y1 + $dy}] $x2 [expr {$y2 + $dy}]]]
+}
+
+# A row of count strips from one generator instance with no dummies, the leftmost strip centred on
+# x and the row's bottom at y, for a resistor that matches nothing. Returns its heads as res_row does.
+proc s1::res_chain {inst gen x y l pitch count} {
+    set d [s1::dev $inst $gen [expr {$x + ($count - 1) / 2.0 * $pitch}] 0 l $l nx $count guard 0]
     lassign [dict get $d box] x1 y1 x2 y2
     set dy [expr {$y - $y1}]
     select cell $inst

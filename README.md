@@ -120,9 +120,11 @@ Its input pair is two rows of 120 fingers in P N N P over N P P N order with dum
 inside a ring of substrate taps, and the folded-cascode rows are mirrored about the pair's centre. The
 bias and the CMFB sit in columns at its sides. The resistors and the reset switches are on the right.
 Each resistor pair is a row of dummy, A, B, B, A, dummy strips. The output reset switches sit in a deep
-n-well tub tied to VCM1, and the summing nodes' switch is split into two equal halves, one in a tub tied
-to SN and one in a tub tied to SP, so that both nodes carry the same capacitance (417.7 and 409.3 fF
-extracted, stage1_sn_sp bench of the clean-clone run's `signoff/stage1.toml`).
+n-well tub that reaches VCM1 through 84 kOhm (four strips right of the input resistors), so that an
+output overdriven below VCM1 cannot pull the divider down through the tub. The summing nodes' switch
+is split into two equal halves, one in a tub tied to SN and one in a tub tied to SP, so that both
+nodes carry the same capacitance (418.3 and 409.4 fF extracted, stage1_sn_sp bench of the clean-clone
+run's `signoff/stage1.toml`).
 
 SP and SN reach the input pair's gates inside the block, each through 2 um of first metal drawn as the
 kit's metal resistor (about 0.25 Ohm). Magic extracts the link as a device, so the loop benches can
