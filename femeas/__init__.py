@@ -11,6 +11,7 @@ from .measure import (
     linearity_fit,
     peak,
     peaking_time,
+    small_signal_gain,
     worst,
 )
 from .raw import Plot, RawFileError, read_raw, read_vectors, select_plot
@@ -31,5 +32,6 @@ __all__ = [
     "read_raw",
     "read_vectors",
     "select_plot",
+    "small_signal_gain",
     "worst",
 ]

@@ -217,6 +217,22 @@ def equivalent_noise_current(output_rms: float, output_peak: float, triangle_pea
     return float(output_rms / gain)
 
 
+def small_signal_gain(peak: float, half_peak: float, current: float, tolerance_pct: float = 0.5) -> tuple[float, float]:
+    """Output peak per ampere of a triangle, and how far (%) it moves when the triangle is halved.
+
+    A signal at the noise level sees the small-signal gain, so a gain that moves by more than
+    tolerance_pct between the two triangles is not that gain and raises MeasureError.
+    """
+    if not current > 0 or peak == 0 or half_peak == 0:
+        raise MeasureError("the gain needs two nonzero pulses and a positive current")
+    gain = abs(peak / current)
+    half_gain = abs(half_peak / (current / 2))
+    moved = abs(gain / half_gain - 1) * 100
+    if moved > tolerance_pct:
+        raise MeasureError(f"the gain moves by {moved:.3g}% when the triangle is halved, more than {tolerance_pct:g}%")
+    return float(gain), float(moved)
+
+
 def worst(figures: Mapping[str, float] | Iterable[tuple[str, float]], mode: str) -> Worst:
     """The worst of several labelled figures: mode "max" when high is bad, "min" when low is bad.
 

@@ -157,17 +157,20 @@ def noise(run: Path) -> dict[str, float]:
     spectrum = read_vectors(run / "noise_spectrum.raw")
     output_rms = measure.integrate_noise(spectrum["frequency"], spectrum["onoise_spectrum"])
     start, current = stimulus("t_noise_triangle", "i_noise_triangle")
-    time, vdiff = differential(read_vectors(run / "noise_triangle.raw"))
-    level = measure.baseline(time, vdiff, 20e-9, start - 5e-9)
-    found = measure.peak(time, vdiff, window=(start, start + RECORD_LENGTH), baseline=level)
-    output_peak = found.value - level
-    eni = measure.equivalent_noise_current(output_rms, output_peak, current)
+    peaks = []
+    for name in ("noise_triangle.raw", "noise_triangle_half.raw"):
+        time, vdiff = differential(read_vectors(run / name))
+        level = measure.baseline(time, vdiff, 20e-9, start - 5e-9)
+        found = measure.peak(time, vdiff, window=(start, start + RECORD_LENGTH), baseline=level)
+        peaks.append(found.value - level)
+    gain, moved = measure.small_signal_gain(peaks[0], peaks[1], current)
+    eni = measure.equivalent_noise_current(output_rms, peaks[0], current)
     figures = {
         "noise_rms_uv": output_rms * 1e6,
-        "gain_mv_per_ua": output_peak / current * 1e-3,
+        "gain_mv_per_ua": gain * 1e-3,
+        "gain_halved_pct": moved,
         "eni_na": eni * 1e9,
     }
-    gain = output_peak / current
     blocks = noise_by_block(run / "noise_totals.txt")
     for block, rms in blocks.items():
         figures[f"eni_{block}_na"] = rms / gain * 1e9

@@ -16,6 +16,7 @@ from femeas import (
     peak,
     peaking_time,
     read_vectors,
+    small_signal_gain,
     worst,
 )
 
@@ -187,6 +188,27 @@ def test_equivalent_noise_current():
     assert equivalent_noise_current(25e-6, 0.3, 250e-6) == pytest.approx(2 * 10.4167e-9, rel=1e-4)
     with pytest.raises(MeasureError):
         equivalent_noise_current(25e-6, 0.0, 250e-6)
+
+
+def test_small_signal_gain():
+    # 2 mV for 1 uA, and 1.004 mV for half of it: the gain moves by 0.398%
+    gain, moved = small_signal_gain(2.0e-3, 1.004e-3, 1e-6)
+    assert gain == pytest.approx(2000.0)
+    assert moved == pytest.approx(0.3984, rel=1e-3)
+
+
+@pytest.mark.parametrize("half_peak", [0.99e-3, 1.01e-3], ids=["gain-grows", "gain-falls"])
+def test_gain_that_moves_with_the_pulse_fails(half_peak):
+    # about 1% either way between the triangle and its half
+    with pytest.raises(MeasureError):
+        small_signal_gain(2.0e-3, half_peak, 1e-6)
+
+
+def test_small_signal_gain_needs_pulses():
+    with pytest.raises(MeasureError):
+        small_signal_gain(0.0, 1e-3, 1e-6)
+    with pytest.raises(MeasureError):
+        small_signal_gain(2e-3, 1e-3, 0.0)
 
 
 # Worst case

@@ -8,5 +8,5 @@
 .param t_zero=2.1u t_triangle=3.3u t_spacing=1.2u
 .param i_tri1=2.5u i_tri2=25u i_tri3=50u i_tri4=100u i_tri5=150u i_tri6=200u i_tri7=250u
 
-* noise: one small triangle for the gain
-.param t_noise_triangle=100n i_noise_triangle=25u
+* noise: a triangle small enough for the small-signal gain, run again at half its current
+.param t_noise_triangle=100n i_noise_triangle=1u
