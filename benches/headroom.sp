@@ -38,9 +38,9 @@ ECG cg 0 cgg 0 1
 ECS cs 0 in 0 1
 VCD cd cs 0
 XRC cd cg cs cs sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* PMOS source at OUTPRE, one finger of 8.4/0.5
+* PMOS source at OUTPRE, one finger of 27.7/1
 VSD vdd sd 0
-XRS sd lg vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.5 ad=2.44 as=2.44 pd=17.38 ps=17.38
+XRS sd lg vdd vdd sky130_fd_pr__pfet_01v8 w=27.7 l=1 ad=8.03 as=8.03 pd=55.98 ps=55.98
 
 .control
 op

@@ -15,9 +15,9 @@ XMND NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.
 * whole line. The capacitors are MOS gates at the line's own overdrive, which give about twice the
 * capacitance of a MIM plate for the charge that the diodes have to move at wake-up (1.9 pC for
 * 3.5 pF on PG at slow). L = 2 keeps each capacitor's channel RC near 1 ns.
-* 279 kOhm and 3.4 pF of PMOS gate (3.35 pF at fast, 3.49 at slow)
+* 279 kOhm and about 3.4 pF of PMOS gate, two fifths of it in the sources at OUTPRE and REFPRE
 XRFP IB PG VSS sky130_fd_pr__res_high_po w=0.35 l=300
-XCFPM VDD PG VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 m=30 mult=30 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCFPM VDD PG VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 m=19 mult=19 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * PG sits at 0.44 V at slow, where the NMOS conducts (780 Ohm), and at 0.96 V at fast, where the
 * PMOS helps (1.4 and 6.7 kOhm). Their charges at RST release partly cancel.
 XMBYP IB RSTE PG VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -54,11 +54,16 @@ XMCG OUTPRE CGG IN IN sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=60 mult=60 ad=2.9 as=
 * flicker noise
 XMNS IN NG VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 m=3 mult=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* PMOS source at OUTPRE, about 86 uA at tt, so OUTPRE idles 0.284 to 0.287 V below VDD
-XMPS OUTPRE PG VDD VDD sky130_fd_pr__pfet_01v8 w=8.4 l=0.5 m=9 mult=9 ad=2.44 as=2.44 pd=17.38 ps=17.38
+* PMOS source at OUTPRE, about 85 uA at tt
+* L = 1 against the bias diode's 0.5, so the mirrored current falls by about 11% more from ss and
+* -40 C to ff and 85 C than with L = 0.5. OUTPRE then idles 0.24 V below VDD at ff with low R, 1.62 V
+* and 85 C, where this source keeps 104 mV above VDSAT, and 0.27 V at slow, where the booster load
+* needs the room at a steady 250 uA. With L = 0.5 it idled 0.22 V below VDD at that hot corner, and
+* the source's output conductance (68 uS, now 21 uS) shunted RT and cost 4% of the gain.
+XMPS OUTPRE PG VDD VDD sky130_fd_pr__pfet_01v8 w=27.7 l=1 m=9 mult=9 ad=8.03 as=8.03 pd=55.98 ps=55.98
 
-* RT, 6.5 kOhm drawn. A 250 uA triangle at slow takes OUTPRE down to 0.75 V, where the common-gate
-* device keeps 0.14 V above its VDSAT. A steady current keeps it 50 mV clear only up to 221 uA.
+* RT, 6.5 kOhm drawn. A 250 uA triangle at slow takes OUTPRE down to 0.76 V, where the common-gate
+* device keeps 0.15 V above its VDSAT. A steady current keeps it 50 mV clear only up to 221 uA.
 XRT VDD OUTPRE VSS sky130_fd_pr__res_high_po w=1.41 l=27.4
 
 * CT, 10.8 pF at code 15.5 (1.05 cnom), every plate to VDD
@@ -70,12 +75,13 @@ XCT OUTPRE VDD C0B C1B C2B C3B C4B fe_capdac_vdd cnom=10.33p
 * A divider and a PMOS source at the main path's current density. Its DC level follows OUTPRE's idle
 * through resistor ratios alone, and its DC resistance is half of RT, so REFPRE moves less when a
 * steady input moves the summing nodes of stage 1.
-* 3.6k to VDD and 32.4k to VSS, with 48 uA from five fingers of the source. The bottom resistor sets
-* how far REFPRE follows VDD at DC, which matches OUTPRE within 0.4 mV for a 100 mV step.
+* 3.6k to VDD and 32.4k to VSS, with 45 uA from five fingers of the source. The bottom resistor sets
+* how far REFPRE follows VDD at DC. REFPRE idles 8 mV above OUTPRE at slow and 25 mV at fast, because
+* on half of RT's resistance it moves half as far as OUTPRE with its source's current.
 XRTR VDD REFPRE VSS sky130_fd_pr__res_high_po w=1.41 l=15.2
 XRBR REFPRE REFB VSS sky130_fd_pr__res_high_po w=1.41 l=136.7
 XMRB REFB PDBI VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPSR REFPRE PG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=5 mult=5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPSR REFPRE PG VDD VDD sky130_fd_pr__pfet_01v8 w=26.4 l=1 m=5 mult=5 ad=7.66 as=7.66 pd=53.38 ps=53.38
 * An array on CT's code and law, switched at VDD as CT is, so REFPRE follows a VDD step with
 * OUTPRE's time constant at every code. 16.8 pF at code 14 (tt).
 XCR REFPRE VDD C0B C1B C2B C3B C4B fe_capdac_vdd cnom=16.5p

@@ -319,3 +319,9 @@ Cases found after the second landing, each with its runs in the design failure n
      - chain 22% short until power-down
      - Tub wells reach VCM1 through about 80 kOhm.
      - rows pileup_vcm1, pileup_cm1
+   * - F2
+     - At ff with low R, 1.62 V and 85 C the PMOS source at OUTPRE shunted RT: 101.0 nA with the
+       small-signal gain.
+     - ENI 1% over
+     - Sources at OUTPRE and REFPRE at L = 1, so OUTPRE idles lower only when hot.
+     - row eni_fast_lowvdd

@@ -575,3 +575,35 @@ Stage 1 latched low after a pile-up above full scale
   every corner, stage 1 extracted again). A probe deck outside the project held stage 1's outputs
   near -0.2 V for 0.5 us at that corner with no input: commit 2df0307 stayed at 0.10 V with VCM1 at
   0.61 V, and the mended stage returned to 0.906 V with VCM1 at 0.940 V.
+
+ENI at the fast corner moved to 1.62 V
+  At ff with low R and C, 1.62 V and 85 C, OUTPRE idled 0.217 V below VDD, and the PMOS source at
+  OUTPRE sat 45 mV above its VDSAT with 68 uS of output conductance, against 19 uS at tt. It shunted
+  RT, so the preamplifier's small-signal gain fell, and a larger pulse gave the source room again. The
+  noise bench took its gain from a 25 uA triangle, which reads 1% to 3% above the small-signal gain
+  at hot ff, and it ran only at tt, slow and fast. With the gain of a 1 uA triangle (0.049% from a
+  0.5 uA one) the ENI read 101.0 nA rms there against the 100 nA limit, and 98.0 nA at the fast
+  corner itself (`signoff sim signoff/frontend.toml noise --corner fast`, commit 0c5515a, stage 1
+  extracted). The idle levels come from a probe deck outside the project (operating point at the code
+  the chip finds, every block schematic).
+
+  A PMOS source with eight fingers instead of nine, and REFPRE's replica with three of its five (it
+  sits on half of RT's resistance, so it must give up two to follow), read 97.5 nA there. OUTPRE then
+  idled 25 mV lower at slow too, and at a steady 250 uA the booster load kept 12.3 mV against the
+  booster_headroom row's 50 mV (`signoff sim signoff/frontend.toml headroom --corner slow`, on commit
+  0c5515a so changed). A current mirrored from the reference falls by the same ratio from cold to hot
+  whatever its size, so no finger count moves OUTPRE at hot alone.
+
+  The source and the replica's source now have L = 1 against the bias diode's 0.5. Their mirrored
+  current then falls by about 11% more from ss and -40 C to ff and 85 C, and the long channel cuts
+  the source's output conductance near the edge of saturation. With widths that matched the old
+  current at slow (26.4 um fingers) the noise bench read 96.2 nA at fast and 1.62 V, but the booster
+  load kept only 51.1 mV at slow and a steady 250 uA, because the long channel gives less current as
+  OUTPRE falls. At 27.7 um, kept, OUTPRE idles 0.238 V below VDD at ff, 1.62 V and 85 C with the source
+  104 mV above VDSAT and 21 uS of output conductance, and 0.274 V at slow (the probe above). The
+  noise bench reads 96.8 nA at fast and 1.62 V and 96.0 nA at fast, the booster load keeps 147.9 mV
+  at slow, the signal path 147.2 mV, the steady limit is 221 uA, and linearity at slow reads 0.899%
+  against 0.859% before (each `signoff sim` at that corner, stage 1 extracted, on the changed
+  netlist). The PG filter's MOS capacitor gave up the gate area that the longer sources added.
+  REFPRE now idles 8 mV above OUTPRE at slow and 25 mV at fast, against 13 mV at every corner
+  before, a static input to stage 1 that the C-R blocks.
