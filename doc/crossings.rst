@@ -62,6 +62,11 @@ row (1.6 to 3.0%), although the peaking time there is still met (37.3 and 42.0 n
 1.40 of nominal in 31 steps, and the sign-off corners already take codes 4 to 29, so these two cases need
 a wider array. They are listed in the pending list.
 
+The search also ends on code 31 at ff with low R and C at -40 C, at both 1.62 V and 1.98 V, with the
+replica still above its threshold at every strobe. The peaking time stays inside its row there. These
+two cases are not among the crossings that ``make crossings`` runs, so the table below has no row for
+them, and they stand in the same pending row.
+
 The table below is written by ``python3 tools/crossings_table.py build/crossings`` from the runs of
 ``make -j3 crossings`` on the schematic. The refstart, headroom and trim runs are of commit ef28381. The
 reset, pulse and loops runs are of commit efed5b9, which differs from it only in the switches of C_f2's

@@ -51,7 +51,8 @@ Pins
    * - CMP
      - output
      - CMOS
-     - comparator decision of the trim search, high while the replica is still below its threshold
+     - comparator decision of the trim search, high when the replica ends its one-period charge above its
+       threshold (the trial bit is kept)
 
 Operating conditions
 --------------------
