@@ -1032,27 +1032,12 @@ proc s1::part_res {} {
 # and the row's bottom at y: a dummy at each end and the matched halves between them. Returns the
 # heads (contacts) along the bottom and the top, each sorted from left to right, and the box.
 proc s1::res_row {inst gen x y l pitch} {
-    set d [s1::dev $inst $gen [expr {$x + 2.5 * $pitch}] 0 l $l nx 6 guard 0]
-    lassign [dict get $d box] x1 y1 x2 y2
-    set dy [expr {$y - $y1}]
-    select cell $inst
-    move n [s1::iu $dy]
-    select clear
-    set bottom {}
-    set top {}
-    foreach r [dict get $d all] {
-        lassign $r a b c e
-        set r [list $a [expr {$b + $dy}] $c [expr {$e + $dy}]]
-        if {$b < ($y1 + $y2) / 2.0} { lappend bottom $r } else { lappend top $r }
-    }
-    set byx {{a b} {expr {[lindex $a 0] < [lindex $b 0] ? -1 : 1}}}
-    return [dict create bottom [lsort -command [list apply $byx] $bottom] \
-        top [lsort -command [list apply $byx] $top] \
-        box [list $x1 [expr {$y1 + $dy}] $x2 [expr {$y2 + $dy}]]]
+    return [s1::res_chain $inst $gen $x $y $l $pitch 6]
 }
 
-# A row of count strips from one generator instance with no dummies, the leftmost strip centred on
-# x and the row's bottom at y, for a resistor that matches nothing. Returns its heads as res_row does.
+# A row of count strips from one generator instance, the leftmost strip centred on x and the row's
+# bottom at y. Returns the heads (contacts) along the bottom and the top, each sorted from left to
+# right, and the box.
 proc s1::res_chain {inst gen x y l pitch count} {
     set d [s1::dev $inst $gen [expr {$x + ($count - 1) / 2.0 * $pitch}] 0 l $l nx $count guard 0]
     lassign [dict get $d box] x1 y1 x2 y2
