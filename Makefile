@@ -46,7 +46,7 @@ test: seq layout
 	$(PYTHON) -m pytest -q tests
 
 # every bench of the chain once at the typical corner, with its figures
-BENCHES := pulse linearity noise wake supply powerdown offset loops refstart reset trim headroom history supply_step stage1_swing
+BENCHES := pulse linearity noise wake supply powerdown offset loops refstart reset trim headroom history supply_step stage1_swing pileup
 typical: seq layout
 	for bench in $(BENCHES); do signoff sim signoff/frontend.toml $$bench --corner tt || exit 1; done
 

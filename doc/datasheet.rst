@@ -114,9 +114,10 @@ Once PD falls, fe_seq counts clock cycles (50 MHz, 20 ns each) and drives the ma
      - 1.8 us
      - READY rises
 
-The wake bench of the same sign-off run finds the differential baseline within 2 mV of its final
-value 973, 992 and 961 ns after PD falls at tt, slow and fast, so READY at 1.8 us leaves margin at
-every corner, and a charge pulse just after READY reads within 0.04% of one 1 us later (pulse bench).
+The wake bench of the sign-off run named under Results finds the differential baseline within 2 mV of
+its final value 974, 1003 and 960 ns after PD falls at tt, slow and fast, so READY at 1.8 us leaves
+margin at every corner, and a charge pulse just after READY reads within 0.03% of one 1 us later
+(pulse bench).
 
 The charge phase lasts one clock period, so the trim code targets R_rep C_rep against that period. A
 slower clock gives a longer charge and a lower code, which sets every time constant short by the same
@@ -133,10 +134,10 @@ estimated wire loads. The model rows compare the Verilog-A model with those tran
 sequencer's rows are logic runs and its OpenROAD flow, which take no analog corner. The corners are tt
 (1.8 V, 27 C), slow (ss with high R and C, 1.62 V, -40 C) and fast (ff with low R and C, 1.98 V, 85 C),
 and each cell is the worst value at that corner. The table is written by ``python3
-tools/results_table.py build/signoff/frontend/spec/values.csv --rst`` from that run, at commit 4f6b727.
-The model's agreement misses its row at slow, where the chain compresses by about 3% at full scale and
-the model is linear. Equivalent noise current at fast (97.5 nA) meets its row, and the design failure
-notes give the trade against linearity at slow that set it.
+tools/results_table.py build/signoff/frontend/spec/values.csv --rst`` from that run, at commit 2c8045d.
+A cell marked temp=85 or vdd=1.62 is that corner with the temperature or supply moved. The model's
+agreement misses its row at slow, where the chain compresses by about 3% at full scale and the model
+is linear. The 1 us wake-up stretch reads 1003 ns at slow and is printed as missed there.
 
 .. list-table::
    :header-rows: 1
@@ -150,58 +151,58 @@ notes give the trade against linearity at slow that set it.
      - Status
    * - full_scale_typical
      - at least 0.54 and at most 0.66 V
-     - 0.612
+     - 0.6191
      - 
      - 
      - schematic, fe_stage1 extracted
      - met
    * - full_scale
      - at least 0.45 and at most 0.75 V
-     - 0.612
-     - 0.635
-     - 0.5423
+     - 0.6191
+     - 0.6402
+     - 0.5521
      - schematic, fe_stage1 extracted
      - met
    * - peaking_time
      - at least 34 and at most 46 ns
-     - 39.02
-     - 42.28
-     - 36.31
+     - 39.18
+     - 42.44
+     - 36.53
      - schematic, fe_stage1 extracted
      - met
    * - linearity
      - at most 1 % of full scale
-     - 0.1169
-     - 0.8585
-     - 0.1442
+     - 0.1611
+     - 0.8952
+     - 0.05632
      - schematic, fe_stage1 extracted
      - met
    * - eni
      - at most 100 nA rms
-     - 80.08
-     - 65.14
-     - 97.46
+     - 79.49
+     - 64.94
+     - 95.9
      - schematic, fe_stage1 extracted
      - met
    * - eni_stretch
      - at most 60 nA rms
-     - 80.08
-     - 65.14
-     - 97.46
+     - 79.49
+     - 64.94
+     - 95.9
      - schematic, fe_stage1 extracted
      - stretch, printed only
    * - wakeup
      - at most 2000 ns
-     - 972.8
-     - 991.8
-     - 960.8
+     - 974.2
+     - 1003
+     - 960.4
      - schematic, fe_stage1 extracted
      - met
    * - wakeup_stretch
      - at most 1000 ns
-     - 972.8
-     - 991.8
-     - 960.8
+     - 974.2
+     - 1003
+     - 960.4
      - schematic, fe_stage1 extracted
      - stretch, printed only
    * - supply_current
@@ -227,36 +228,36 @@ notes give the trade against linearity at slow that set it.
      - met
    * - pm_rgc
      - at least 50 deg
-     - 79.68
-     - 77.3
-     - 82.19
+     - 79.73
+     - 77.29
+     - 82.23
      - schematic, fe_stage1 extracted
      - met
    * - pm_cm1
      - at least 50 deg
-     - 71.36
-     - 85.08
-     - 66.51
+     - 69.21
+     - 82.74
+     - 64.52
      - schematic, fe_stage1 extracted
      - met
    * - pm_cm2
      - at least 50 deg
-     - 85.63
-     - 97.08
-     - 84.91
+     - 85.35
+     - 96.79
+     - 84.64
      - schematic, fe_stage1 extracted
      - met
    * - pm_dm1
      - at least 50 deg
-     - 67.01
+     - 67
      - 64.48
-     - 70.46
+     - 70.39
      - schematic, fe_stage1 extracted
      - met
    * - pm_dm2
      - at least 50 deg
      - 78.16
-     - 75.98
+     - 75.99
      - 79.37
      - schematic, fe_stage1 extracted
      - met
@@ -276,9 +277,9 @@ notes give the trade against linearity at slow that set it.
      - met
    * - model_agreement
      - at most 3 %
-     - 0.565
-     - 3.536
-     - 1.005
+     - 0.7872
+     - 3.441
+     - 0.08592
      - model against schematic, fe_stage1 extracted
      - missed (pending)
    * - sequencer_bench
@@ -318,16 +319,16 @@ notes give the trade against linearity at slow that set it.
      - met
    * - outpre_idle
      - at least 0.2 and at most 0.5 V
-     - 0.2869
-     - 0.2838
-     - 0.2841
+     - 0.2925
+     - 0.2738
+     - 0.309
      - schematic, fe_stage1 extracted
      - met
    * - trim_step_min
      - at least 1.6 %
-     - 2.111
+     - 2.101
      - 2.645
-     - 1.608
+     - 1.602
      - schematic, fe_stage1 extracted
      - met
    * - trim_step_max
@@ -340,85 +341,120 @@ notes give the trade against linearity at slow that set it.
    * - peaking_time_samples
      - at least 34 and at most 46 ns
      - 
-     - 42.1 to 43.59 (10 samples)
-     - 35.97 to 36.66 (10 samples)
+     - 41.71 to 43.82 (10 samples)
+     - 36.01 to 36.81 (10 samples)
      - schematic, fe_stage1 extracted
      - met
    * - ready_outpre
      - at most 5 mV
-     - 0.548
-     - 0.059
-     - 1.336
+     - 0.664
+     - 0.184
+     - 1.545
      - schematic, fe_stage1 extracted
      - met
    * - ready_refpre
      - at most 5 mV
-     - 0.46
-     - 0.29
-     - 0.756
+     - 0.5
+     - 0.52
+     - 0.828
      - schematic, fe_stage1 extracted
      - met
    * - ready_pulse
      - at most 1 %
-     - 0.02797
-     - 0.01288
-     - 0.03963
+     - 0.01953
+     - 0.006066
+     - 0.02809
      - schematic, fe_stage1 extracted
      - met
    * - booster_headroom
      - at least 50 mV
-     - 438.6
-     - 153.6
-     - 605.2
+     - 438.3
+     - 147.9
+     - 603.8
      - schematic, fe_stage1 extracted
      - met
    * - reset_hold
      - at most 30 mV
-     - 1.249
-     - 9.483
-     - 0.7632
+     - 1.302
+     - 9.208
+     - 0.8415
      - schematic, fe_stage1 extracted
      - met
    * - ready_baseline
      - at most 2 mV
-     - 0.03308
-     - 0.003217
-     - 0.1177
+     - 0.05114
+     - 0.07288
+     - 0.1238
      - schematic, fe_stage1 extracted
      - met
    * - history
      - at most 0.5 %
-     - 0.0003339
-     - 0.00112
-     - 0.0003965
+     - 0.008633
+     - 0.005871
+     - 0.01038
      - schematic, fe_stage1 extracted
      - met
    * - supply_step
      - at most 2 mV
-     - 1.269
-     - 1.854
-     - 1.541
+     - 1.311
+     - 1.617
+     - 1.526
      - schematic, fe_stage1 extracted
      - met
    * - signal_path_headroom
      - at least 50 mV
-     - 151.5
-     - 141.5
-     - 82.26
+     - 185.5
+     - 147.1
+     - 82.44
      - schematic, fe_stage1 extracted
      - met
    * - stage1_swing_margin
      - at least 50 mV
      - 
-     - 74.17
+     - 74.3
+     - 
+     - schematic, fe_stage1 extracted
+     - met
+   * - eni_fast_lowvdd
+     - at most 100 nA rms
+     - 
+     - 
+     - 96.66 (vdd=1.62)
+     - schematic, fe_stage1 extracted
+     - met
+   * - pileup_vcm1
+     - at most 5 %
+     - 9.58e-05
+     - 0.0001491
+     - 0
+     - schematic, fe_stage1 extracted
+     - met
+   * - pileup_vcm1_hot
+     - at most 5 %
+     - 
+     - 0.0001277 (temp=85)
+     - 
+     - schematic, fe_stage1 extracted
+     - met
+   * - pileup_cm1
+     - at most 150 mV
+     - 35.01
+     - 42.07
+     - 31.13
+     - schematic, fe_stage1 extracted
+     - met
+   * - pileup_cm1_hot
+     - at most 150 mV
+     - 
+     - 34.35 (temp=85)
      - 
      - schematic, fe_stage1 extracted
      - met
    * - shaper_tau_spread
      - at most 15 %
-     - 7.366
-     - 10.06
-     - 7.606
+     - 7.358
+     - 10.08
+     - 7.582
      - model against schematic, fe_stage1 extracted
      - met
 
@@ -427,13 +463,11 @@ Untrimmed offset
 
 The untrimmed differential offset at the output was simulated on 40 fixed-seed mismatch samples at
 slow, 1.62 V and -40 C, the specification's case (offset bench in the same run). It reads a mean of
--0.2 mV and a standard deviation of 1.5 mV, from -4.7 to +2.8 mV, so all 40 samples lie within 30 mV.
-Every device that stands for several fingers now carries mult equal to its m, so the schematic blocks
-draw their mismatch by their whole area, as stage 1's extracted devices do. Before that change a
-schematic device drew the mismatch of one finger, and the same bench read a standard deviation of
-5.1 mV (-7.7 to +10.7 mV). The peaking time on ten mismatch samples with the sequencer acting moved
-from 42.7 to 44.3 ns to 42.1 to 43.6 ns at slow and from 36.3 to 37.2 ns to 36.0 to 36.7 ns at fast,
-with the design changes of the same landing.
+0.5 mV and a standard deviation of 1.4 mV, from -2.3 to +4.0 mV, so all 40 samples lie within 30 mV.
+Every device that stands for several fingers carries mult equal to its m, so the schematic blocks
+draw their mismatch by their whole area, as stage 1's extracted devices do. The peaking time on ten
+mismatch samples with the sequencer acting reads 41.7 to 43.8 ns at slow and 36.0 to 36.8 ns at
+fast.
 
 Supply current
 --------------
@@ -448,7 +482,7 @@ Supply current
      - fast
    * - Active, 1.8 V at tt, 1.62 V at slow, 1.98 V at fast
      - 3.96 mA
-     - 2.47 mA
+     - 2.46 mA
      - 6.16 mA
    * - Power-down
      -
@@ -468,9 +502,64 @@ triangle of the same peak. At slow (ss, 1.62 V, -40 C) every device of the signa
 load, the common-gate device, the sink at IN and the PMOS source) stays 50 mV or more out of triode up
 to a steady input current of 221 uA; above that the common-gate device enters triode and the output no
 longer follows the input. At tt and fast the signal path holds a steady 250 uA. The figure comes from
-the headroom bench's sweep of the steady current (``signoff sim signoff/frontend.toml headroom --corner
-slow``, commit e34a583, stage 1 extracted, the rest schematic). A 250 uA triangle keeps every device
-141 mV or more out of triode at its peak at slow (row signal_path_headroom).
+the headroom bench's sweep of the steady current in the sign-off run named under Results. A 250 uA
+triangle keeps every device 147 mV or more out of triode at its peak at slow (row
+signal_path_headroom).
+
+Noise
+-----
+
+The equivalent noise current is the differential output noise from ``.noise`` between 1 kHz and 1 GHz,
+with the sensor's 50 Ohm included, integrated and divided by the small-signal gain. That gain is the
+output peak per ampere of a 1 uA triangle (20 ns rise, 450 ns fall) at the code that the trim search
+finds. The noise bench runs the same triangle at 0.5 uA as well and fails if the gain moves by more
+than 0.5% between the two, because the gain grows with the pulse where OUTPRE idles near VDD. The
+figures come from the sign-off run named under Results:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - Gain (mV/uA)
+     - Output noise (uV rms)
+     - ENI (nA rms)
+     - Gain moved at half the triangle
+   * - tt
+     - 2.472
+     - 196.5
+     - 79.5
+     - 0.007%
+   * - slow
+     - 2.637
+     - 171.2
+     - 64.9
+     - 0.007%
+   * - fast
+     - 2.188
+     - 209.8
+     - 95.9
+     - 0.007%
+   * - fast at 1.62 V
+     - 2.123
+     - 205.2
+     - 96.7
+     - 0.014%
+
+At fast the bench lists the ENI by block: preamplifier 47.0, stage 1 53.8, C-R 32.4, stage 2 50.9,
+sensor 19.4 and reference 8.8 nA rms.
+
+Pile-up above full scale
+------------------------
+
+Pulses that overlap add at IN. Two 250 uA triangles 50 ns apart peak near 470 uA together and drive
+one of stage 1's outputs down to 0.30 V (slow at 85 C) to 0.52 V (fast). The pileup bench applies such a pair after READY and
+reads the chain 1.9 us later, when it is back in its working state at every corner: VCM1 within 0.001%
+of its level before the pair and stage 1's output common mode within 42 mV of VCM1 (tt, slow, fast and
+slow at 85 C). A 250 uA triangle at that time peaks 1.8% below one before the pair at tt, 0.3% at slow,
+0.02% at fast and 1.2% at slow and 85 C. The wells of stage 1's output reset switch and of the coupling
+nodes' reset switch reach VCM1 through about 80 kOhm, so that an output driven below VCM1 cannot pull
+the divider down.
 
 Area
 ----

@@ -600,10 +600,11 @@ ENI at the fast corner moved to 1.62 V
   current at slow (26.4 um fingers) the noise bench read 96.2 nA at fast and 1.62 V, but the booster
   load kept only 51.1 mV at slow and a steady 250 uA, because the long channel gives less current as
   OUTPRE falls. At 27.7 um, kept, OUTPRE idles 0.238 V below VDD at ff, 1.62 V and 85 C with the source
-  104 mV above VDSAT and 21 uS of output conductance, and 0.274 V at slow (the probe above). The
-  noise bench reads 96.8 nA at fast and 1.62 V and 96.0 nA at fast, the booster load keeps 147.9 mV
-  at slow, the signal path 147.2 mV, the steady limit is 221 uA, and linearity at slow reads 0.899%
-  against 0.859% before (each `signoff sim` at that corner, stage 1 extracted, on the changed
-  netlist). The PG filter's MOS capacitor gave up the gate area that the longer sources added.
+  104 mV above VDSAT and 21 uS of output conductance, and 0.274 V at slow (the probe above). The PG
+  filter's MOS capacitor gave up the gate area that the longer sources added. The whole sign-off run
+  at commit 2c8045d reads 96.7 nA at fast and 1.62 V and 95.9 nA at fast, 147.9 mV on the booster
+  load and 147.1 mV on the signal path at slow, a steady limit of 221 uA, linearity at slow 0.895%
+  against 0.859% before, and the model's agreement at slow 3.44% against 3.54%. The wake-up reads
+  1003 ns at slow against 992 ns, so the 1 us stretch, which gates nothing, is missed there by 3 ns.
   REFPRE now idles 8 mV above OUTPRE at slow and 25 mV at fast, against 13 mV at every corner
   before, a static input to stage 1 that the C-R blocks.

@@ -32,7 +32,7 @@ the area and the main curves, is `doc/datasheet.rst`.
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/frontend.toml` at commit 4f6b727 in a clean
+The figures below come from one run of `signoff run signoff/frontend.toml` at commit 2c8045d in a clean
 clone, as CI runs it. Stage 1 is simulated from its extracted layout (Magic's extraction with wiring capacitance, parallel
 fingers merged), and every other block from its schematic with estimated wire loads, with the sequencer
 RTL acting through d_cosim. The model rows compare the Verilog-A model with those transistors, and the
@@ -43,66 +43,74 @@ follow the limits file, and the rows after flow_hold_slack are our own: the prea
 and headroom, one trim step of every time constant, the peaking time on ten mismatch samples at slow and
 at fast with the sequencer's trim search acting, the preamplifier and a charge pulse at READY, every
 reset pair under signal, a second full-scale pulse against the first, a 100 mV supply step, the signal
-path's headroom at a full-scale triangle's peak, stage 1's output margins at slow, and the spread of the
-time constants fitted by the model. The open rows are
+path's headroom at a full-scale triangle's peak, stage 1's output margins at slow, the equivalent
+noise current at the fast corner moved to 1.62 V, stage 1's working state 1.9 us after two
+overlapping full-scale triangles (at every corner and at the slow corner moved to 85 C, marked
+temp=85), and the spread of the time constants fitted by the model. The open rows are
 listed with their reasons in `signoff/pending`. The table is written by `python3 tools/results_table.py
 build/signoff/frontend/spec/values.csv` from that run.
 
 | Row | Limit | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|
-| full_scale_typical | at least 0.54 and at most 0.66 V | 0.612 |  |  | schematic, fe_stage1 extracted | met |
-| full_scale | at least 0.45 and at most 0.75 V | 0.612 | 0.635 | 0.5423 | schematic, fe_stage1 extracted | met |
-| peaking_time | at least 34 and at most 46 ns | 39.02 | 42.28 | 36.31 | schematic, fe_stage1 extracted | met |
-| linearity | at most 1 % of full scale | 0.1169 | 0.8585 | 0.1442 | schematic, fe_stage1 extracted | met |
-| eni | at most 100 nA rms | 80.08 | 65.14 | 97.46 | schematic, fe_stage1 extracted | met |
-| eni_stretch | at most 60 nA rms | 80.08 | 65.14 | 97.46 | schematic, fe_stage1 extracted | stretch, printed only |
-| wakeup | at most 2000 ns | 972.8 | 991.8 | 960.8 | schematic, fe_stage1 extracted | met |
-| wakeup_stretch | at most 1000 ns | 972.8 | 991.8 | 960.8 | schematic, fe_stage1 extracted | stretch, printed only |
+| full_scale_typical | at least 0.54 and at most 0.66 V | 0.6191 |  |  | schematic, fe_stage1 extracted | met |
+| full_scale | at least 0.45 and at most 0.75 V | 0.6191 | 0.6402 | 0.5521 | schematic, fe_stage1 extracted | met |
+| peaking_time | at least 34 and at most 46 ns | 39.18 | 42.44 | 36.53 | schematic, fe_stage1 extracted | met |
+| linearity | at most 1 % of full scale | 0.1611 | 0.8952 | 0.05632 | schematic, fe_stage1 extracted | met |
+| eni | at most 100 nA rms | 79.49 | 64.94 | 95.9 | schematic, fe_stage1 extracted | met |
+| eni_stretch | at most 60 nA rms | 79.49 | 64.94 | 95.9 | schematic, fe_stage1 extracted | stretch, printed only |
+| wakeup | at most 2000 ns | 974.2 | 1003 | 960.4 | schematic, fe_stage1 extracted | met |
+| wakeup_stretch | at most 1000 ns | 974.2 | 1003 | 960.4 | schematic, fe_stage1 extracted | stretch, printed only |
 | supply_current | at most 4 mA | 3.957 |  |  | schematic, fe_stage1 extracted | met |
 | powerdown_current | at most 1 uA |  |  | 0.02187 | schematic, fe_stage1 extracted | met |
 | offset_yield | at least 0.95 |  | 1 (mean of 40 samples) |  | schematic, fe_stage1 extracted | met |
-| pm_rgc | at least 50 deg | 79.68 | 77.3 | 82.19 | schematic, fe_stage1 extracted | met |
-| pm_cm1 | at least 50 deg | 71.36 | 85.08 | 66.51 | schematic, fe_stage1 extracted | met |
-| pm_cm2 | at least 50 deg | 85.63 | 97.08 | 84.91 | schematic, fe_stage1 extracted | met |
-| pm_dm1 | at least 50 deg | 67.01 | 64.48 | 70.46 | schematic, fe_stage1 extracted | met |
-| pm_dm2 | at least 50 deg | 78.16 | 75.98 | 79.37 | schematic, fe_stage1 extracted | met |
+| pm_rgc | at least 50 deg | 79.73 | 77.29 | 82.23 | schematic, fe_stage1 extracted | met |
+| pm_cm1 | at least 50 deg | 69.21 | 82.74 | 64.52 | schematic, fe_stage1 extracted | met |
+| pm_cm2 | at least 50 deg | 85.35 | 96.79 | 84.64 | schematic, fe_stage1 extracted | met |
+| pm_dm1 | at least 50 deg | 67 | 64.48 | 70.39 | schematic, fe_stage1 extracted | met |
+| pm_dm2 | at least 50 deg | 78.16 | 75.99 | 79.37 | schematic, fe_stage1 extracted | met |
 | reference_start | at most 500 ns | 283.7 | 318.7 | 262.1 | schematic, fe_stage1 extracted | met |
 | reference_ramp_start | at least 1 | 1 | 1 | 1 | schematic, fe_stage1 extracted | met |
-| model_agreement | at most 3 % | 0.565 | 3.536 | 1.005 | model against schematic, fe_stage1 extracted | missed (pending) |
+| model_agreement | at most 3 % | 0.7872 | 3.441 | 0.08592 | model against schematic, fe_stage1 extracted | missed (pending) |
 | sequencer_bench | at most 0 | 0 |  |  | schematic, fe_stage1 extracted | met |
 | sequencer_reset | at most 0 | 0 |  |  | configured | met |
 | flow_violations | at most 0 | 0 |  |  | configured | met |
 | flow_setup_slack | at least 0 ns | 7.47 |  |  | configured | met |
 | flow_hold_slack | at least 0 ns | 0.158 |  |  | configured | met |
-| outpre_idle | at least 0.2 and at most 0.5 V | 0.2869 | 0.2838 | 0.2841 | schematic, fe_stage1 extracted | met |
-| trim_step_min | at least 1.6 % | 2.111 | 2.645 | 1.608 | schematic, fe_stage1 extracted | met |
+| outpre_idle | at least 0.2 and at most 0.5 V | 0.2925 | 0.2738 | 0.309 | schematic, fe_stage1 extracted | met |
+| trim_step_min | at least 1.6 % | 2.101 | 2.645 | 1.602 | schematic, fe_stage1 extracted | met |
 | trim_step_max | at most 3 % | 2.253 | 2.898 | 1.653 | schematic, fe_stage1 extracted | met |
-| peaking_time_samples | at least 34 and at most 46 ns |  | 42.1 to 43.59 (10 samples) | 35.97 to 36.66 (10 samples) | schematic, fe_stage1 extracted | met |
-| ready_outpre | at most 5 mV | 0.548 | 0.059 | 1.336 | schematic, fe_stage1 extracted | met |
-| ready_refpre | at most 5 mV | 0.46 | 0.29 | 0.756 | schematic, fe_stage1 extracted | met |
-| ready_pulse | at most 1 % | 0.02797 | 0.01288 | 0.03963 | schematic, fe_stage1 extracted | met |
-| booster_headroom | at least 50 mV | 438.6 | 153.6 | 605.2 | schematic, fe_stage1 extracted | met |
-| reset_hold | at most 30 mV | 1.249 | 9.483 | 0.7632 | schematic, fe_stage1 extracted | met |
-| ready_baseline | at most 2 mV | 0.03308 | 0.003217 | 0.1177 | schematic, fe_stage1 extracted | met |
-| history | at most 0.5 % | 0.0003339 | 0.00112 | 0.0003965 | schematic, fe_stage1 extracted | met |
-| supply_step | at most 2 mV | 1.269 | 1.854 | 1.541 | schematic, fe_stage1 extracted | met |
-| signal_path_headroom | at least 50 mV | 151.5 | 141.5 | 82.26 | schematic, fe_stage1 extracted | met |
-| stage1_swing_margin | at least 50 mV |  | 74.17 |  | schematic, fe_stage1 extracted | met |
-| shaper_tau_spread | at most 15 % | 7.366 | 10.06 | 7.606 | model against schematic, fe_stage1 extracted | met |
+| peaking_time_samples | at least 34 and at most 46 ns |  | 41.71 to 43.82 (10 samples) | 36.01 to 36.81 (10 samples) | schematic, fe_stage1 extracted | met |
+| ready_outpre | at most 5 mV | 0.664 | 0.184 | 1.545 | schematic, fe_stage1 extracted | met |
+| ready_refpre | at most 5 mV | 0.5 | 0.52 | 0.828 | schematic, fe_stage1 extracted | met |
+| ready_pulse | at most 1 % | 0.01953 | 0.006066 | 0.02809 | schematic, fe_stage1 extracted | met |
+| booster_headroom | at least 50 mV | 438.3 | 147.9 | 603.8 | schematic, fe_stage1 extracted | met |
+| reset_hold | at most 30 mV | 1.302 | 9.208 | 0.8415 | schematic, fe_stage1 extracted | met |
+| ready_baseline | at most 2 mV | 0.05114 | 0.07288 | 0.1238 | schematic, fe_stage1 extracted | met |
+| history | at most 0.5 % | 0.008633 | 0.005871 | 0.01038 | schematic, fe_stage1 extracted | met |
+| supply_step | at most 2 mV | 1.311 | 1.617 | 1.526 | schematic, fe_stage1 extracted | met |
+| signal_path_headroom | at least 50 mV | 185.5 | 147.1 | 82.44 | schematic, fe_stage1 extracted | met |
+| stage1_swing_margin | at least 50 mV |  | 74.3 |  | schematic, fe_stage1 extracted | met |
+| eni_fast_lowvdd | at most 100 nA rms |  |  | 96.66 (vdd=1.62) | schematic, fe_stage1 extracted | met |
+| pileup_vcm1 | at most 5 % | 9.58e-05 | 0.0001491 | 0 | schematic, fe_stage1 extracted | met |
+| pileup_vcm1_hot | at most 5 % |  | 0.0001277 (temp=85) |  | schematic, fe_stage1 extracted | met |
+| pileup_cm1 | at most 150 mV | 35.01 | 42.07 | 31.13 | schematic, fe_stage1 extracted | met |
+| pileup_cm1_hot | at most 150 mV |  | 34.35 (temp=85) |  | schematic, fe_stage1 extracted | met |
+| shaper_tau_spread | at most 15 % | 7.358 | 10.08 | 7.582 | model against schematic, fe_stage1 extracted | met |
 
-The supply row is set at tt. The supply bench reads 2.47 mA at slow and 6.16 mA at fast (`signoff sim
+The supply row is set at tt. The supply bench reads 2.46 mA at slow and 6.16 mA at fast (`signoff sim
 signoff/frontend.toml supply --corner slow` and `--corner fast` at the same commit, stage 1 extracted),
-because the reference current goes as T/R. Equivalent noise current reads 97.5 nA at fast, inside its
-100 nA row but above the 95 nA that the design aimed at. The model's agreement misses its row at slow
-(3.54%), because the chain compresses at full scale when cold and the model is linear, so it stays on
-the pending list.
+because the reference current goes as T/R. Equivalent noise current is divided by the small-signal
+gain, the peak of a 1 uA triangle, and reads 95.9 nA at fast and 96.7 nA at fast moved to 1.62 V. The
+1 us wake-up stretch reads 1003 ns at slow, so it is printed as missed there. The model's agreement
+misses its row at slow (3.44%), because the chain compresses at full scale when cold and the model is
+linear, so it stays on the pending list.
 
 `signoff/stage1.toml` holds the drawn stage 1 to its own row, the smallest phase margin of its
 differential and common-mode loops on the block alone, and to zero DRC errors and an LVS match. Its
-whole run in the same clean clone ends SIGNOFF PASS, with 66.5, 65.9 and 67.2 deg at tt, slow and fast
+whole run in the same clean clone ends SIGNOFF PASS, with 66.5, 65.9 and 66.1 deg at tt, slow and fast
 (stage1_loops bench, extracted). Two rows of our own hold the drawn block too: the rated current of its
 supply pins over its own supply current at fast (2.15, at least 2) and the extracted capacitances of SN
-and SP (2.06% apart, at most 5%). The crossings of the specification's ranges, run outside CI on the
+and SP (2.17% apart, at most 5%). The crossings of the specification's ranges, run outside CI on the
 schematic before stage 1 was drawn, are recorded in `doc/crossings.rst`.
 
 ## Layout
