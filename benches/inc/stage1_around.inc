@@ -13,8 +13,8 @@ VC3S code3 0 {vdd*(floor(code/8)%2)}
 VC4S code4 0 {vdd*(floor(code/16)%2)}
 
 * source: the preamplifier's output impedances at OUTPRE's idle level, RT || CT on one side and the
-* REFPRE replica's divider and its 17.3 pF array at mid-code on the other, at the 0.28 V below VDD
-* where the chain idles OUTPRE.
+* REFPRE replica's divider and its 17.3 pF array at mid-code on the other, 0.28 V below VDD, within
+* the 0.27 to 0.31 V where the chain idles OUTPRE at tt, slow and fast.
 VPRE pre 0 {vdd - 0.28}
 XRT pre inp 0 sky130_fd_pr__res_high_po w=1.41 l=27.4
 XCT inp vdd sky130_fd_pr__cap_mim_m3_1 w=73.5 l=73.5
