@@ -58,8 +58,8 @@ XMNS IN NG VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 m=3 mult=3 ad=1.74 as=1.74 pd
 * L = 1 against the bias diode's 0.5, so the mirrored current falls by about 11% more from ss and
 * -40 C to ff and 85 C than with L = 0.5. OUTPRE then idles 0.24 V below VDD at ff with low R, 1.62 V
 * and 85 C, where this source keeps 104 mV above VDSAT, and 0.27 V at slow, where the booster load
-* needs the room at a steady 250 uA. With L = 0.5 it idled 0.22 V below VDD at that hot corner, and
-* the source's output conductance (68 uS, now 21 uS) shunted RT and cost 4% of the gain.
+* needs the room at a steady 250 uA. With L = 0.5 it idled 0.22 V below VDD at that hot corner, where
+* the source's output conductance (68 uS, now 21 uS) shunted RT and the gain was 6% lower.
 XMPS OUTPRE PG VDD VDD sky130_fd_pr__pfet_01v8 w=27.7 l=1 m=9 mult=9 ad=8.03 as=8.03 pd=55.98 ps=55.98
 
 * RT, 6.5 kOhm drawn. A 250 uA triangle at slow takes OUTPRE down to 0.76 V, where the common-gate
